@@ -1,0 +1,1 @@
+"""Measurements on the converter's bench output."""

@@ -1,0 +1,31 @@
+import pytest
+
+from measure.figures import read_figures
+
+LOG = """
+Circuit: convert
+code_0 = 17
+code_1 = 1.006000e+03
+note: something else
+code_1 = 1007
+"""
+
+
+def test_reads_the_last_value_of_each_name():
+    assert read_figures(LOG, ["code_0", "code_1"]) == {"code_0": 17.0, "code_1": 1007.0}
+
+
+def test_missing_name_fails():
+    with pytest.raises(ValueError, match="code_2"):
+        read_figures(LOG, ["code_0", "code_2"])
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "1.0x", "--"])
+def test_garbled_value_fails(value):
+    with pytest.raises(ValueError):
+        read_figures(f"code_0 = {value}\n", ["code_0"])
+
+
+def test_empty_log_fails():
+    with pytest.raises(ValueError):
+        read_figures("", ["code_0"])
