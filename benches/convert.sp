@@ -1,0 +1,88 @@
+* SAR converter, eight DC conversions in one transient
+
+.param vd0=-0.985 vd1=-0.7 vd2=-0.4 vd3=-0.1 vd4=0.15 vd5=0.45 vd6=0.75 vd7=0.985
+.param vcm_in=0.5
+
+* supplies, reference and clock
+vsupply vdda 0 {vdd}
+vreference vref_source 0 {vref}
+rreference vref_source vref 50
+vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
+rclock clock_source clk 50
+vreset rst_n 0 pwl(0 0 50n 0 50.1n {vdd})
+venable enable 0 pwl(0 0 100n 0 100.1n {vdd})
+vstart start 0 pwl(0 0 1000n 0 1000.1n {vdd})
+
+* Conversion k begins at 1062.5 ns + k us and samples 218.75 ns later.
+* Each input moves 500 ns before its conversion begins, while the samplers are open.
+vinp_source vinp_ideal 0 pwl(0 {vcm_in+vd0/2}
++ 1562.4n {vcm_in+vd0/2} 1562.5n {vcm_in+vd1/2} 2562.4n {vcm_in+vd1/2} 2562.5n {vcm_in+vd2/2}
++ 3562.4n {vcm_in+vd2/2} 3562.5n {vcm_in+vd3/2} 4562.4n {vcm_in+vd3/2} 4562.5n {vcm_in+vd4/2}
++ 5562.4n {vcm_in+vd4/2} 5562.5n {vcm_in+vd5/2} 6562.4n {vcm_in+vd5/2} 6562.5n {vcm_in+vd6/2}
++ 7562.4n {vcm_in+vd6/2} 7562.5n {vcm_in+vd7/2})
+vinn_source vinn_ideal 0 pwl(0 {vcm_in-vd0/2}
++ 1562.4n {vcm_in-vd0/2} 1562.5n {vcm_in-vd1/2} 2562.4n {vcm_in-vd1/2} 2562.5n {vcm_in-vd2/2}
++ 3562.4n {vcm_in-vd2/2} 3562.5n {vcm_in-vd3/2} 4562.4n {vcm_in-vd3/2} 4562.5n {vcm_in-vd4/2}
++ 5562.4n {vcm_in-vd4/2} 5562.5n {vcm_in-vd5/2} 6562.4n {vcm_in-vd5/2} 6562.5n {vcm_in-vd6/2}
++ 7562.4n {vcm_in-vd6/2} 7562.5n {vcm_in-vd7/2})
+rinp vinp_ideal vinp 50
+rinn vinn_ideal vinn 50
+
+.include $ROOT/benches/harness.spice
+
+.control
+set num_threads=1
+save code msb lsb vdda vref vref_source clk xadc.topp xadc.topn xadc.lsbp xadc.lsbn vsupply#branch vreference#branch
+tran 0.5n 9600n
+
+* code k is registered 1 us after its conversion begins and read 500 ns later
+let k = 0
+while k < 8
+  let t_read = 2562.5e-9 + k*1e-6
+  meas tran code_k find v(code) at=$&t_read
+  meas tran msb_k find v(msb) at=$&t_read
+  meas tran lsb_k find v(lsb) at=$&t_read
+  let code_round = floor(code_k + 0.5)
+  let msb_round = floor(msb_k + 0.5)
+  let lsb_round = floor(lsb_k + 0.5)
+  echo "code_$&k = $&code_round"
+  echo "msb_$&k = $&msb_round"
+  echo "lsb_$&k = $&lsb_round"
+  let k = k + 1
+end
+echo "vd_0 = $&vd0"
+echo "vd_1 = $&vd1"
+echo "vd_2 = $&vd2"
+echo "vd_3 = $&vd3"
+echo "vd_4 = $&vd4"
+echo "vd_5 = $&vd5"
+echo "vd_6 = $&vd6"
+echo "vd_7 = $&vd7"
+echo "vref_v = $&vref"
+
+* supply and reference power over the eight conversions
+meas tran supply_current avg vsupply#branch from=1062.5n to=9062.5n
+meas tran reference_current avg vreference#branch from=1062.5n to=9062.5n
+let power = -(supply_current*vdd + reference_current*vref)*1e6
+echo "power_uw = $&power"
+
+* node ranges while converting
+meas tran topp_min min v(xadc.topp) from=1062.5n to=9062.5n
+meas tran topp_max max v(xadc.topp) from=1062.5n to=9062.5n
+meas tran topn_min min v(xadc.topn) from=1062.5n to=9062.5n
+meas tran topn_max max v(xadc.topn) from=1062.5n to=9062.5n
+meas tran lsbp_min min v(xadc.lsbp) from=1062.5n to=9062.5n
+meas tran lsbp_max max v(xadc.lsbp) from=1062.5n to=9062.5n
+meas tran lsbn_min min v(xadc.lsbn) from=1062.5n to=9062.5n
+meas tran lsbn_max max v(xadc.lsbn) from=1062.5n to=9062.5n
+echo "top_p_min_v = $&topp_min"
+echo "top_p_max_v = $&topp_max"
+echo "top_n_min_v = $&topn_min"
+echo "top_n_max_v = $&topn_max"
+echo "lsb_p_min_v = $&lsbp_min"
+echo "lsb_p_max_v = $&lsbp_max"
+echo "lsb_n_min_v = $&lsbn_min"
+echo "lsb_n_max_v = $&lsbn_max"
+.endc
+
+.end

@@ -1,0 +1,34 @@
+#!/usr/bin/env python3
+"""Endpoint fit of the convert bench's eight codes."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure.figures import read_figures  # noqa: E402
+from measure.linearity import endpoint_fit  # noqa: E402
+
+POINTS = 8
+
+
+def main():
+    log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    names = [f"vd_{k}" for k in range(POINTS)] + [f"code_{k}" for k in range(POINTS)] + ["vref_v"]
+    figures = read_figures(log.read_text(), names)
+
+    vin = [figures[f"vd_{k}"] for k in range(POINTS)]
+    codes = [figures[f"code_{k}"] for k in range(POINTS)]
+    fit = endpoint_fit(vin, codes)
+
+    for k, error in enumerate(fit.errors):
+        print(f"error_{k}_lsb = {error:.3f}")
+    print(f"max_error_lsb = {fit.max_error:.3f}")
+    print(f"offset_lsb = {fit.offset_error():.3f}")
+    print(f"gain_error_pct = {100 * fit.gain_error(figures['vref_v']):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
