@@ -2,10 +2,12 @@
 
 .param vd0=-0.985 vd1=-0.7 vd2=-0.4 vd3=-0.1 vd4=0.15 vd5=0.45 vd6=0.75 vd7=0.985
 .param vcm_in=0.5
+.csparam vd_0={vd0} vd_1={vd1} vd_2={vd2} vd_3={vd3} vd_4={vd4} vd_5={vd5} vd_6={vd6} vd_7={vd7}
+.csparam supply={vdd} reference={vref}
 
 * supplies, reference and clock
-vsupply vdda 0 {vdd}
-vreference vref_source 0 {vref}
+vsupply vdda 0 pwl(0 0 20n {vdd})
+vreference vref_source 0 pwl(0 0 20n {vref})
 rreference vref_source vref 50
 vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
 rclock clock_source clk 50
@@ -33,7 +35,7 @@ rinn vinn_ideal vinn 50
 .control
 set num_threads=1
 save code msb lsb vdda vref vref_source clk xadc.topp xadc.topn xadc.lsbp xadc.lsbn vsupply#branch vreference#branch
-tran 0.5n 9600n
+tran 0.5n 9600n uic
 
 * code k is registered 1 us after its conversion begins and read 500 ns later
 let k = 0
@@ -50,20 +52,20 @@ while k < 8
   echo "lsb_$&k = $&lsb_round"
   let k = k + 1
 end
-echo "vd_0 = $&vd0"
-echo "vd_1 = $&vd1"
-echo "vd_2 = $&vd2"
-echo "vd_3 = $&vd3"
-echo "vd_4 = $&vd4"
-echo "vd_5 = $&vd5"
-echo "vd_6 = $&vd6"
-echo "vd_7 = $&vd7"
-echo "vref_v = $&vref"
+echo "vd_0 = $&vd_0"
+echo "vd_1 = $&vd_1"
+echo "vd_2 = $&vd_2"
+echo "vd_3 = $&vd_3"
+echo "vd_4 = $&vd_4"
+echo "vd_5 = $&vd_5"
+echo "vd_6 = $&vd_6"
+echo "vd_7 = $&vd_7"
+echo "vref_v = $&reference"
 
 * supply and reference power over the eight conversions
 meas tran supply_current avg vsupply#branch from=1062.5n to=9062.5n
 meas tran reference_current avg vreference#branch from=1062.5n to=9062.5n
-let power = -(supply_current*vdd + reference_current*vref)*1e6
+let power = -(supply_current*supply + reference_current*reference)*1e6
 echo "power_uw = $&power"
 
 * node ranges while converting

@@ -1,5 +1,8 @@
 * Converter, logic and bridges shared by the converter testbenches.
 * The deck supplies the sources clk, rst_n, enable, start, vinp, vinn, vref and vdda.
+* Decks ramp the supplies from zero and start the transient with uic. The
+* operating point is solved before the co-simulated logic has set its
+* outputs, and with every logic input of the blocks at half rail it fails.
 
 .include $ROOT/cells/cdac.spice
 .include $ROOT/cells/sampler.spice
@@ -22,8 +25,11 @@ cout out vss 5f
 xreceive cmp cmp_logic vdda 0 receiver
 
 * SAR logic through d_cosim
+* One threshold and no unknown band. A clock edge that lands on a time step
+* inside such a band reaches the logic as 0, X, 1, which Icarus counts as two
+* rising edges.
 aenter [clk rst_n enable start cmp_logic] [l_clk l_rst_n l_enable l_start l_cmp] logic_in
-.model logic_in adc_bridge(in_low='0.4*vdd' in_high='0.6*vdd' rise_delay=10p fall_delay=10p)
+.model logic_in adc_bridge(in_low='0.5*vdd' in_high='0.5*vdd' rise_delay=10p fall_delay=10p)
 
 alogic [l_clk l_rst_n l_enable l_start l_cmp]
 + [l_reset l_sample l_park l_cmp_clk l_d10 l_d9 l_d8 l_d7 l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0 l_pd l_fast

@@ -1,8 +1,8 @@
 * SAR converter, supply and reference current in power-down with the clock stopped
 
 * supplies, reference and clock
-vsupply vdda 0 {vdd}
-vreference vref_source 0 {vref}
+vsupply vdda 0 pwl(0 0 20n {vdd})
+vreference vref_source 0 pwl(0 0 20n {vref})
 rreference vref_source vref 50
 vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n 16)
 rclock clock_source clk 50
@@ -21,7 +21,7 @@ vstart start 0 0
 .control
 set num_threads=1
 save vdda vref vsupply#branch vreference#branch xadc.vcm xadc.topp xadc.lsbp
-tran 1n 4000n
+tran 1n 4000n uic
 
 meas tran supply_current avg vsupply#branch from=2000n to=4000n
 meas tran reference_current avg vreference#branch from=2000n to=4000n

@@ -3,8 +3,8 @@
 .param vd=0.3137 vcm_in=0.5
 
 * supplies, reference and clock
-vsupply vdda 0 {vdd}
-vreference vref_source 0 {vref}
+vsupply vdda 0 pwl(0 0 20n {vdd})
+vreference vref_source 0 pwl(0 0 20n {vref})
 rreference vref_source vref 50
 vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
 rclock clock_source clk 50
@@ -24,7 +24,7 @@ vstart start 0 pwl(0 0 1210n 0 1210.1n {vdd} 4200n {vdd} 4200.1n 0 6450n 0 6450.
 .control
 set num_threads=1
 save code vdda vref xadc.vcm
-tran 0.5n 9800n
+tran 0.5n 9800n uic
 
 meas tran code_a1 find v(code) at=2500n
 meas tran code_a3 find v(code) at=4500n

@@ -6,9 +6,11 @@ import numpy as np
 
 CODES = 1024
 # Thresholds sit at VIN = VREF (2x - 32) / 31 with x = code / 32, so the
-# ideal code is 496 VIN / VREF + 512.
+# designed transfer is 496 VIN / VREF + 512.
 IDEAL_GAIN = 496.0
 IDEAL_OFFSET = 512.0
+# Gain error is quoted against a full scale of exactly +-VREF.
+FULL_SCALE_GAIN = 512.0
 
 
 @dataclass
@@ -22,8 +24,8 @@ class EndpointFit:
         return float(np.max(np.abs(self.errors)))
 
     def gain_error(self, vref):
-        """Relative gain error against the ideal transfer."""
-        return self.gain * vref / IDEAL_GAIN - 1.0
+        """Relative gain error against a full scale of +-VREF (the design gives -3.1%)."""
+        return self.gain * vref / FULL_SCALE_GAIN - 1.0
 
     def offset_error(self):
         """Offset at zero input against the ideal code, in LSB."""

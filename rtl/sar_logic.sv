@@ -44,19 +44,28 @@ module sar_logic
   logic running;
   assign running = awake[1];
 
-  // VCM fast leg
-  logic [3:0] fast_count;
-  always_ff @(posedge clk or posedge clear)
-    if (clear) fast_count <= '0;
-    else if (fast_count != FAST_CYCLES) fast_count <= fast_count + 1'b1;
-
-  assign vcm_fast = enable & (fast_count != FAST_CYCLES);
-
   // Cycle counter, rising edge
   logic       converting;
   logic [3:0] cycle;
   logic       begin_next;
   assign begin_next = running & start & (~converting | cycle == 4'd15);
+
+  // VCM fast leg
+  // Besides its 500 ns after enable, the fast leg is on while a conversion
+  // that starts from idle is tracking. Its plates leave VREF with no park
+  // step before them, and the charge they draw through the top nodes would
+  // pull VCM about 120 mV low at the sampling instant.
+  logic [3:0] fast_count;
+  logic       fast_track;
+  always_ff @(posedge clk or posedge clear)
+    if (clear) fast_count <= '0;
+    else if (fast_count != FAST_CYCLES) fast_count <= fast_count + 1'b1;
+
+  always_ff @(posedge clk or posedge clear)
+    if (clear) fast_track <= 1'b0;
+    else fast_track <= (begin_next & ~converting) | (fast_track & converting & cycle < 4'd3);
+
+  assign vcm_fast = enable & (fast_count != FAST_CYCLES | fast_track);
 
   always_ff @(posedge clk or posedge clear)
     if (clear) begin

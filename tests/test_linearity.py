@@ -15,6 +15,7 @@ def test_ideal_converter_fits_within_quantisation():
     fit = endpoint_fit(POINTS, ideal_codes(POINTS))
     assert fit.gain == pytest.approx(496.0, rel=2e-3)
     assert fit.offset == pytest.approx(512.0, abs=0.6)
+    assert fit.gain_error(VREF) == pytest.approx(-0.031, abs=0.002)
     assert fit.max_error <= 1.0
 
 
@@ -35,7 +36,7 @@ def test_known_bow_is_read_in_full_with_its_sign():
 def test_gain_and_offset_errors():
     codes = np.round(0.97 * 496 * POINTS + 520)
     fit = endpoint_fit(POINTS, codes)
-    assert fit.gain_error(VREF) == pytest.approx(-0.03, abs=0.003)
+    assert fit.gain_error(VREF) == pytest.approx(0.97 * 496 / 512 - 1, abs=0.003)
     assert fit.offset_error() == pytest.approx(8.0, abs=0.6)
     assert fit.max_error <= 1.0
 
