@@ -34,8 +34,10 @@ rinn vinn_ideal vinn 50
 
 .control
 set num_threads=1
-save code msb lsb vdda vref vref_source clk xadc.topp xadc.topn xadc.lsbp xadc.lsbn vsupply#branch vreference#branch
-tran 0.5n 9600n uic
+save code msb lsb vdda vref vref_source xadc.topp xadc.topn xadc.lsbp xadc.lsbn xadc.vcm vsupply#branch vreference#branch
++ xadc.p16 xadc.n16 xadc.xsamplep.sg xadc.xsamplen.sg xadc.xsamplep.vs xadc.xsamplen.vs
++ xadc.xsamplep.tg xadc.xsamplen.tg xadc.xsamplep.lg xadc.xsamplen.lg
+tran 2n 9600n uic
 
 * code k is registered 1 us after its conversion begins and read 500 ns later
 let k = 0
@@ -85,6 +87,39 @@ echo "lsb_p_min_v = $&lsbp_min"
 echo "lsb_p_max_v = $&lsbp_max"
 echo "lsb_n_min_v = $&lsbn_min"
 echo "lsb_n_max_v = $&lsbn_max"
+
+* largest gate-to-terminal voltage of the boosted switches while converting
+let sample_plate_p = abs(v(xadc.xsamplep.sg) - v(xadc.p16))
+let sample_plate_n = abs(v(xadc.xsamplen.sg) - v(xadc.n16))
+let sample_input_p = abs(v(xadc.xsamplep.sg) - v(xadc.xsamplep.vs))
+let sample_input_n = abs(v(xadc.xsamplen.sg) - v(xadc.xsamplen.vs))
+let reset_top_p = abs(v(xadc.xsamplep.tg) - v(xadc.topp))
+let reset_top_n = abs(v(xadc.xsamplen.tg) - v(xadc.topn))
+let reset_lsb_p = abs(v(xadc.xsamplep.lg) - v(xadc.lsbp))
+let reset_lsb_n = abs(v(xadc.xsamplen.lg) - v(xadc.lsbn))
+let reset_vcm_p = abs(v(xadc.xsamplep.tg) - v(xadc.vcm))
+let reset_vcm_n = abs(v(xadc.xsamplen.tg) - v(xadc.vcm))
+meas tran stress_sample_plate_p max sample_plate_p from=1000n to=9062.5n
+meas tran stress_sample_plate_n max sample_plate_n from=1000n to=9062.5n
+meas tran stress_sample_input_p max sample_input_p from=1000n to=9062.5n
+meas tran stress_sample_input_n max sample_input_n from=1000n to=9062.5n
+meas tran stress_reset_top_p max reset_top_p from=1000n to=9062.5n
+meas tran stress_reset_top_n max reset_top_n from=1000n to=9062.5n
+meas tran stress_reset_lsb_p max reset_lsb_p from=1000n to=9062.5n
+meas tran stress_reset_lsb_n max reset_lsb_n from=1000n to=9062.5n
+meas tran stress_reset_vcm_p max reset_vcm_p from=1000n to=9062.5n
+meas tran stress_reset_vcm_n max reset_vcm_n from=1000n to=9062.5n
+echo "stress_sample_plate_p = $&stress_sample_plate_p"
+echo "stress_sample_plate_n = $&stress_sample_plate_n"
+echo "stress_sample_input_p = $&stress_sample_input_p"
+echo "stress_sample_input_n = $&stress_sample_input_n"
+echo "stress_reset_top_p = $&stress_reset_top_p"
+echo "stress_reset_top_n = $&stress_reset_top_n"
+echo "stress_reset_lsb_p = $&stress_reset_lsb_p"
+echo "stress_reset_lsb_n = $&stress_reset_lsb_n"
+echo "stress_reset_vcm_p = $&stress_reset_vcm_p"
+echo "stress_reset_vcm_n = $&stress_reset_vcm_n"
+echo "vdda_v = $&supply"
 .endc
 
 .end

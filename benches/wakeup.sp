@@ -24,7 +24,7 @@ vstart start 0 pwl(0 0 1210n 0 1210.1n {vdd} 4200n {vdd} 4200.1n 0 6450n 0 6450.
 .control
 set num_threads=1
 save code vdda vref xadc.vcm
-tran 0.5n 9800n uic
+tran 2n 9800n uic
 
 meas tran code_a1 find v(code) at=2500n
 meas tran code_a3 find v(code) at=4500n

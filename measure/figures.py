@@ -32,3 +32,11 @@ def read_figures(text, names):
             raise ValueError(f"{name} is not finite: {found[name]!r}")
         values[name] = value
     return values
+
+
+def worst(figures, names):
+    """Return (name, value) of the largest figure among names."""
+    if not names:
+        raise ValueError("no figures to compare")
+    name = max(names, key=lambda key: figures[key])
+    return name, figures[name]

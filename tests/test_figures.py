@@ -1,6 +1,6 @@
 import pytest
 
-from measure.figures import read_figures
+from measure.figures import read_figures, worst
 
 LOG = """
 Circuit: convert
@@ -29,3 +29,16 @@ def test_garbled_value_fails(value):
 def test_empty_log_fails():
     with pytest.raises(ValueError):
         read_figures("", ["code_0"])
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_in_both_orders(order):
+    figures = {"a": 1.3, "b": 0.9}
+    assert worst(figures, list(order)) == ("a", 1.3)
+    figures = {"a": 0.9, "b": 1.3}
+    assert worst(figures, list(order)) == ("b", 1.3)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ValueError):
+        worst({"a": 1.0}, [])
