@@ -224,5 +224,8 @@ let stress = (stress + abs(v(x1.roff)-v(x1.lx)) + abs(stress - abs(v(x1.roff)-v(
 let stress = (stress + abs(v(x1.lg)-v(lsb)) + abs(stress - abs(v(x1.lg)-v(lsb))))/2
 let stress_v = vecmax(stress)
 echo "stress_v = $&stress_v"
+let supply_v = vecmax(v(vdda))
+let stress_ratio = stress_v / supply_v
+echo "stress_ratio = $&stress_ratio"
 .endc
 .end

@@ -37,3 +37,5 @@ Each entry gives the symptom, its cause and the fix.
 **Operating point failed with the logic in the loop.** The operating point is solved before the d_cosim logic has set its outputs, and the bridges then hold every logic input of the blocks at an undefined level. The converter testbenches ramp the supplies from zero and start the transient with uic.
 
 **Conversions wrong by tens of codes, one skipped bit.** Now and then the logic skipped a bit trial. The adc_bridge that carries the clock into the co-simulation had an unknown band between its two thresholds, and when a time step landed inside it the logic saw 0, X, 1, which Icarus counts as two rising edges. The bridge now has a single threshold at half the supply.
+
+**VCM 120 mV low at the first sampling instant after idle.** In a run of conversions the charge that parking puts into VCM and the charge that tracking takes out nearly cancel, but a conversion that starts from idle has its plates parked already, so only the tracking step pulled VCM down through the top nodes. The logic now also turns the fast VCM leg on while such a conversion tracks.
