@@ -88,17 +88,20 @@ echo "lsb_p_max_v = $&lsbp_max"
 echo "lsb_n_min_v = $&lsbn_min"
 echo "lsb_n_max_v = $&lsbn_max"
 
-* largest gate-to-terminal voltage of the boosted switches while converting
-let sample_plate_p = abs(v(xadc.xsamplep.sg) - v(xadc.p16))
-let sample_plate_n = abs(v(xadc.xsamplen.sg) - v(xadc.n16))
-let sample_input_p = abs(v(xadc.xsamplep.sg) - v(xadc.xsamplep.vs))
-let sample_input_n = abs(v(xadc.xsamplen.sg) - v(xadc.xsamplen.vs))
-let reset_top_p = abs(v(xadc.xsamplep.tg) - v(xadc.topp))
-let reset_top_n = abs(v(xadc.xsamplen.tg) - v(xadc.topn))
-let reset_lsb_p = abs(v(xadc.xsamplep.lg) - v(xadc.lsbp))
-let reset_lsb_n = abs(v(xadc.xsamplen.lg) - v(xadc.lsbn))
-let reset_vcm_p = abs(v(xadc.xsamplep.tg) - v(xadc.vcm))
-let reset_vcm_n = abs(v(xadc.xsamplen.tg) - v(xadc.vcm))
+* gate-to-channel voltage of the boosted NMOS switches while converting, the
+* gate against each terminal (the channel lies between the two)
+let sample_plate_p = v(xadc.xsamplep.sg) - v(xadc.p16)
+let sample_plate_n = v(xadc.xsamplen.sg) - v(xadc.n16)
+let sample_input_p = v(xadc.xsamplep.sg) - v(xadc.xsamplep.vs)
+let sample_input_n = v(xadc.xsamplen.sg) - v(xadc.xsamplen.vs)
+let reset_top_p = v(xadc.xsamplep.tg) - v(xadc.topp)
+let reset_top_n = v(xadc.xsamplen.tg) - v(xadc.topn)
+let reset_lsb_p = v(xadc.xsamplep.lg) - v(xadc.lsbp)
+let reset_lsb_n = v(xadc.xsamplen.lg) - v(xadc.lsbn)
+let reset_vcm_p = v(xadc.xsamplep.tg) - v(xadc.vcm)
+let reset_vcm_n = v(xadc.xsamplen.tg) - v(xadc.vcm)
+let reset_lsb_vcm_p = v(xadc.xsamplep.lg) - v(xadc.vcm)
+let reset_lsb_vcm_n = v(xadc.xsamplen.lg) - v(xadc.vcm)
 meas tran stress_sample_plate_p max sample_plate_p from=1000n to=9062.5n
 meas tran stress_sample_plate_n max sample_plate_n from=1000n to=9062.5n
 meas tran stress_sample_input_p max sample_input_p from=1000n to=9062.5n
@@ -109,6 +112,8 @@ meas tran stress_reset_lsb_p max reset_lsb_p from=1000n to=9062.5n
 meas tran stress_reset_lsb_n max reset_lsb_n from=1000n to=9062.5n
 meas tran stress_reset_vcm_p max reset_vcm_p from=1000n to=9062.5n
 meas tran stress_reset_vcm_n max reset_vcm_n from=1000n to=9062.5n
+meas tran stress_reset_lsb_vcm_p max reset_lsb_vcm_p from=1000n to=9062.5n
+meas tran stress_reset_lsb_vcm_n max reset_lsb_vcm_n from=1000n to=9062.5n
 echo "stress_sample_plate_p = $&stress_sample_plate_p"
 echo "stress_sample_plate_n = $&stress_sample_plate_n"
 echo "stress_sample_input_p = $&stress_sample_input_p"
@@ -119,6 +124,8 @@ echo "stress_reset_lsb_p = $&stress_reset_lsb_p"
 echo "stress_reset_lsb_n = $&stress_reset_lsb_n"
 echo "stress_reset_vcm_p = $&stress_reset_vcm_p"
 echo "stress_reset_vcm_n = $&stress_reset_vcm_n"
+echo "stress_reset_lsb_vcm_p = $&stress_reset_lsb_vcm_p"
+echo "stress_reset_lsb_vcm_n = $&stress_reset_lsb_vcm_n"
 echo "vdda_v = $&supply"
 .endc
 

@@ -13,7 +13,7 @@ from measure.linearity import endpoint_fit  # noqa: E402
 POINTS = 8
 STRESS = [
     f"stress_{pair}_{side}"
-    for pair in ("sample_plate", "sample_input", "reset_top", "reset_lsb", "reset_vcm")
+    for pair in ("sample_plate", "sample_input", "reset_top", "reset_lsb", "reset_vcm", "reset_lsb_vcm")
     for side in ("p", "n")
 ]
 

@@ -1,6 +1,7 @@
 * SAR converter, conversions started 1 us and 300 ns after leaving power-down
 
 .param vd=0.3137 vcm_in=0.5
+.csparam reference={vref}
 
 * supplies, reference and clock
 vsupply vdda 0 pwl(0 0 20n {vdd})
@@ -43,15 +44,20 @@ let error_300ns = abs(b1 - b3)
 echo "error_lsb = $&error_1us"
 echo "error_300ns_lsb = $&error_300ns"
 
-* VCM at the first sampling instant of each burst against a settled one
+* VCM at the first sampling instant of each burst, against its nominal 0.6 VREF
+* and against a settled conversion
 meas tran vcm_a1 find v(xadc.vcm) at=1468.75n
 meas tran vcm_a3 find v(xadc.vcm) at=3468.75n
 meas tran vcm_b1 find v(xadc.vcm) at=6718.75n
 meas tran vcm_b3 find v(xadc.vcm) at=8718.75n
-let vcm_error_1us = (vcm_a1 - vcm_a3)*1e3
-let vcm_error_300ns = (vcm_b1 - vcm_b3)*1e3
+let vcm_error_1us = abs(vcm_a1 - 0.6*reference)*1e3
+let vcm_error_300ns = abs(vcm_b1 - 0.6*reference)*1e3
+let vcm_drift_1us = (vcm_a1 - vcm_a3)*1e3
+let vcm_drift_300ns = (vcm_b1 - vcm_b3)*1e3
 echo "vcm_error_mv = $&vcm_error_1us"
 echo "vcm_error_300ns_mv = $&vcm_error_300ns"
+echo "vcm_drift_mv = $&vcm_drift_1us"
+echo "vcm_drift_300ns_mv = $&vcm_drift_300ns"
 .endc
 
 .end

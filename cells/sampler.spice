@@ -125,6 +125,10 @@ xm_lb_pdn lp ron lbot vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps
 xm_lb_keep lp lg lbot vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ holds the pass gate at vcm
 xm_lb_off1 lg vdda lx vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ cascode
 xm_lb_off2 lx roff vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ gate discharge
+* Trim the LSB boost to about 0.91 of VCM + VDDA. Parking the plates kicks VCM up at the
+* moment reset rises, the gate follows VCM at once and the 9.6 pF LSB node lags behind, so a
+* full boost put up to 6% more than VDDA across this switch.
+xc_lb_trim lg vssa cap_cmim w=3u l=3u $ about 14 fF against the 0.22 pF boost
 
 * LSB reset switch
 xm_rl lsb lg vcm vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ about 2 fF on the LSB node, inside the p budget
