@@ -39,3 +39,5 @@ Each entry gives the symptom, its cause and the fix.
 **Conversions wrong by tens of codes, one skipped bit.** Now and then the logic skipped a bit trial. The adc_bridge that carries the clock into the co-simulation had an unknown band between its two thresholds, and when a time step landed inside it the logic saw 0, X, 1, which Icarus counts as two rising edges. The bridge now has a single threshold at half the supply.
 
 **VCM 120 mV low at the first sampling instant after idle.** In a run of conversions the charge that parking puts into VCM and the charge that tracking takes out nearly cancel, but a conversion that starts from idle has its plates parked already, so only the tracking step pulled VCM down through the top nodes. The logic now also turns the fast VCM leg on while such a conversion tracks.
+
+**LSB reset switch above VDDA after reset rises.** Parking the plates at the same edge as reset kicks VCM up, the LSB reset gate follows VCM at once through its boost, and the 9.6 pF LSB node lags behind its 2 µm switch. The gate stood up to 1.36 V above the LSB node at ff_hot (VDDA 1.32 V) and 1.14 V at ss_cold (VDDA 1.08 V). A 14 fF cap_cmim from the gate to VSS trims the boost to about 0.91 of VCM + VDDA, and the worst gate-to-channel voltage of the boosted switches is now 0.989 VDDA at ss_cold and 0.976 VDDA at ff_hot.
