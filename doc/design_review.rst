@@ -19,27 +19,27 @@ Findings of the first review
      - With the input sampled on both arrays, the LSB nodes swung to about −0.37 V and 1.57 V at full scale and leaked charge through the reset switches.
      - serious
      - The input is sampled on the MSB array only. The LSB array sits at its middle setting (100000 on P, the complement on N) while tracking, and returns to it at the last falling edge of every conversion.
-     - The convert testbench prints the minimum and maximum of each LSB node and top node at every corner. STATUS_R1
+     - The convert testbench prints the minimum and maximum of each LSB node and top node at every corner. In the CI run of this landing the LSB nodes stayed between −0.022 V and 1.125 V at the three corners (−0.016 V to 1.120 V over the mismatch draws) and the top nodes between −0.055 V and 1.281 V. The short dips below VSS happen for a few ns while plates switch and are small enough that no junction conducts noticeably. No conversion moved.
    * - R2
      - The reset switches to VCM had no overdrive at ss_cold.
      - serious
      - The top and LSB reset NMOS have their own constant-VGS boost (gate at VCM + VDDA while reset is high, at VDDA in power-down).
-     - The sampler testbench at ss_cold prints top_error_mv and lsb_error_mv at the sampling instant, and the convert row at ss_cold. STATUS_R2
+     - The sampler testbench at ss_cold prints top_error_mv and lsb_error_mv at the sampling instant, and the convert row at ss_cold. At ss_cold in the CI run the top node settles to 0.25 mV and the LSB node to 1.8 mV of the testbench's VCM, which itself is still recovering from the plates' kick. That error is common to both sides, and the eight conversions at ss_cold are within 0.906 LSB.
    * - R3
      - Power-down needed a clock edge.
      - minor
      - ``pd`` is the inverse of ``enable`` with no register in the path.
-     - The powerdown testbench stops the clock with enable. STATUS_R3
+     - The powerdown testbench stops the clock with enable. 0.992 µA at ff_hot in the CI run against the 2 µA limit.
    * - R4
      - A low VCM at the first sampling instant starves the comparator at ss_cold.
      - minor
      - The fast VCM leg is on for 500 ns after enable. The comparator's input pair uses L = 0.4 µm. The comparator testbench runs at VCM − 10 mV.
-     - The wakeup testbench prints the VCM error at the first sampling instant, and the comparator testbench prints decision_ns at ss_cold. STATUS_R4
+     - The wakeup testbench prints the VCM error at the first sampling instant, and the comparator testbench prints decision_ns at ss_cold. CI run: VCM within 2.31 mV of 0.6 VREF at the first sampling instant (worst at ss_cold), and 1.86 ns decision time at ss_cold.
    * - R5
      - The CI time did not add up.
      - minor
      - Runs go in parallel, and each convert run must stay under 10 minutes on one core.
-     - The run times are recorded with each landing. STATUS_R5
+     - The run times are recorded with each landing. Each convert run took 7.5 to 9.5 minutes on one core with `signoff sim`, and the whole CI run of this landing took 19.4 minutes of wall time (90 CPU-minutes) on 8 cores.
    * - R6
      - The drawn cdac had no check as a drawn block.
      - minor
@@ -59,7 +59,7 @@ Findings of the first review
      - The 300 ns wake-up could not be measured as planned.
      - minor
      - A start request begins a conversion at the next rising edge once the logic is out of reset (two clock edges after enable), and the fast leg keeps its own 500 ns timer.
-     - The wakeup testbench, with its own power-down and enable for each measured start. STATUS_R9
+     - The wakeup testbench, with its own power-down and enable for each measured start. Both conversions give the settled code at every corner in the CI run.
 
 Cases of the second review
 --------------------------
@@ -78,7 +78,7 @@ Cases of the second review
      - Pending with the model.
    * - 2
      - Boosted switches saw up to 2.3 V when tracking began, because the plates were left at the last conversion's pattern.
-     - Held for the plan. STATUS_CASE2
+     - Held for the plan. Fixed by parking the plates at VREF before tracking (see below) and by trimming the LSB reset boost. In the CI run the largest gate-to-channel voltage of the sampling and reset switches is 0.989 VDDA (ss_cold). The sampler testbench's wider measure over every terminal pair of its devices, off devices included, still finds up to 1.36 VDDA inside the boost circuits, and that row is open.
      - The convert testbench prints ``stress_v`` and ``stress_ratio`` (largest gate-to-terminal voltage of the sampling and reset switches over VDDA), and the sampler testbench prints its own ``stress_v`` over every device of one side.
 
 Changes to the plan

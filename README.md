@@ -12,7 +12,28 @@ liven-bridge is a fully differential charge-redistribution SAR ADC hard macro fo
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the CI run of this landing (`.ci/run` on a clean clone, which ends in `signoff run signoff/adc.toml`). They are transistor-level simulations of the schematic with estimated wire loads and the logic in the loop through d_cosim. Nothing is drawn or extracted yet, and the real-number model is not built, so no figure comes from a layout or from the model. The worst corner is named where the row runs at all three corners (tt 1.2 V 27 °C, ss_cold 1.08 V −40 °C, ff_hot 1.32 V 125 °C).
+
+| row | limit | result | worst at | status |
+|---|---|---|---|---|
+| eight DC conversions at tt, error after endpoint fit | ±2 LSB | 0.513 LSB | tt | met |
+| the same at every corner | ±2 LSB | 0.906 LSB | ss_cold | met |
+| the same over five mismatch draws at tt | ±2 LSB | 0.665 LSB | draw 1 | met |
+| conversion started 1 µs after enable, against a settled one | 1 LSB | 0 LSB | all | met |
+| conversion started 300 ns after enable (stretch) | 1 LSB | 0 LSB | all | met |
+| power-down current, VDDA plus VREF | 2 µA | 0.992 µA | ff_hot | met |
+| power at 1 MS/s, VDDA plus VREF, tt | 80 µW | 39.3 µW | tt | met |
+| VCM error at the first sampling instant after enable | 10 mV | 2.31 mV | ss_cold | met |
+| gate-to-channel voltage of the sampling and reset switches, over VDDA | 1 | 0.989 | ss_cold | met |
+| any terminal pair of the sampler's devices, over VDDA | 1 | 1.356 | ss_cold | open |
+| comparator decision time, 0.5 mV at VCM − 10 mV | 10 ns | 1.86 ns | ss_cold | met |
+| comparator wrong decisions, 0.5 mV to 300 mV | 0 | 0 | all | met |
+| 16-unit plate settling time constant | 3.4 ns | 2.27 ns | ss_cold | met |
+| VCM divider current, fast leg off | 3 µA | 2.75 µA | ff_hot | met |
+| DNL, SNDR, model agreement | see specification | not measured | | open, model not built |
+| logic testbench, reset test, OpenROAD flow | see specification | not measured | | open, not built |
+
+The gain error is −3.04% (−3.14% at ss_cold) against a full scale of ±VREF, as designed, and the offset is within 0.5 LSB at the three corners. The planted fault (a bridge of two unit capacitors) fails the tt conversion row, as it must. Everything still open is listed in `signoff/pending`.
 
 ## Running it
 
