@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and a second review of the plan followed. Each finding is listed with its severity, the fix that was taken and the testbench or run that covers it. Figures name the run that made them. "Open" means the finding is not closed yet and stands in ``signoff/pending`` or in the notes below.
+The plan had a design review before any circuit was designed, and a second one later. Each finding is listed with its severity, the fix that was taken and the testbench or run that covers it. Figures name the run that made them. "Open" means the finding is not closed yet and stands in ``signoff/pending`` or in the notes below.
 
 Findings of the first review
 ----------------------------
@@ -19,7 +19,7 @@ Findings of the first review
      - With the input sampled on both arrays, the LSB nodes swung to about −0.37 V and 1.57 V at full scale and leaked charge through the reset switches.
      - serious
      - The input is sampled on the MSB array only. The LSB array sits at its middle setting (100000 on P, the complement on N) while tracking, and returns to it at the last falling edge of every conversion.
-     - The convert testbench prints the minimum and maximum of each LSB node and top node at every corner. In the CI run of this landing the LSB nodes stayed between −0.022 V and 1.125 V at the three corners (−0.016 V to 1.120 V over the mismatch draws) and the top nodes between −0.055 V and 1.281 V. The short dips below VSS happen for a few ns while plates switch and are small enough that no junction conducts noticeably. No conversion moved.
+     - The convert testbench prints the minimum and maximum of each LSB node and top node at every corner. In the CI run of this landing the LSB nodes stayed between −0.022 V and 1.125 V at the three corners (−0.016 V to 1.120 V over the mismatch draws) and the top nodes between −0.055 V and 1.281 V. The short dips below VSS happen for a few ns while plates switch. They are printed and not yet removed, and no junction current was measured. The conversions are within limits at every corner.
    * - R2
      - The reset switches to VCM had no overdrive at ss_cold.
      - serious
