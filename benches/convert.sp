@@ -13,7 +13,8 @@ vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
 rclock clock_source clk 50
 vreset rst_n 0 pwl(0 0 50n 0 50.1n {vdd})
 venable enable 0 pwl(0 0 100n 0 100.1n {vdd})
-vstart start 0 pwl(0 0 1000n 0 1000.1n {vdd})
+* start rises mid-cycle, clear of the clock edge at 1000 ns
+vstart start 0 pwl(0 0 1030n 0 1030.1n {vdd})
 
 * Conversion k begins at 1062.5 ns + k us and samples 218.75 ns later.
 * Each input moves 500 ns before its conversion begins, while the samplers are open.
@@ -102,18 +103,18 @@ let reset_vcm_p = v(xadc.xsamplep.tg) - v(xadc.vcm)
 let reset_vcm_n = v(xadc.xsamplen.tg) - v(xadc.vcm)
 let reset_lsb_vcm_p = v(xadc.xsamplep.lg) - v(xadc.vcm)
 let reset_lsb_vcm_n = v(xadc.xsamplen.lg) - v(xadc.vcm)
-meas tran stress_sample_plate_p max sample_plate_p from=1000n to=9062.5n
-meas tran stress_sample_plate_n max sample_plate_n from=1000n to=9062.5n
-meas tran stress_sample_input_p max sample_input_p from=1000n to=9062.5n
-meas tran stress_sample_input_n max sample_input_n from=1000n to=9062.5n
-meas tran stress_reset_top_p max reset_top_p from=1000n to=9062.5n
-meas tran stress_reset_top_n max reset_top_n from=1000n to=9062.5n
-meas tran stress_reset_lsb_p max reset_lsb_p from=1000n to=9062.5n
-meas tran stress_reset_lsb_n max reset_lsb_n from=1000n to=9062.5n
-meas tran stress_reset_vcm_p max reset_vcm_p from=1000n to=9062.5n
-meas tran stress_reset_vcm_n max reset_vcm_n from=1000n to=9062.5n
-meas tran stress_reset_lsb_vcm_p max reset_lsb_vcm_p from=1000n to=9062.5n
-meas tran stress_reset_lsb_vcm_n max reset_lsb_vcm_n from=1000n to=9062.5n
+meas tran stress_sample_plate_p max sample_plate_p from=1062.5n to=9062.5n
+meas tran stress_sample_plate_n max sample_plate_n from=1062.5n to=9062.5n
+meas tran stress_sample_input_p max sample_input_p from=1062.5n to=9062.5n
+meas tran stress_sample_input_n max sample_input_n from=1062.5n to=9062.5n
+meas tran stress_reset_top_p max reset_top_p from=1062.5n to=9062.5n
+meas tran stress_reset_top_n max reset_top_n from=1062.5n to=9062.5n
+meas tran stress_reset_lsb_p max reset_lsb_p from=1062.5n to=9062.5n
+meas tran stress_reset_lsb_n max reset_lsb_n from=1062.5n to=9062.5n
+meas tran stress_reset_vcm_p max reset_vcm_p from=1062.5n to=9062.5n
+meas tran stress_reset_vcm_n max reset_vcm_n from=1062.5n to=9062.5n
+meas tran stress_reset_lsb_vcm_p max reset_lsb_vcm_p from=1062.5n to=9062.5n
+meas tran stress_reset_lsb_vcm_n max reset_lsb_vcm_n from=1062.5n to=9062.5n
 echo "stress_sample_plate_p = $&stress_sample_plate_p"
 echo "stress_sample_plate_n = $&stress_sample_plate_n"
 echo "stress_sample_input_p = $&stress_sample_input_p"
