@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan had a design review before any circuit was designed, and a second one later. Each finding is listed with its severity, the fix that was taken and the testbench or run that covers it. Figures name the run that made them. "Open" means the finding is not closed yet and stands in ``signoff/pending`` or in the notes below.
+The plan had a design review before any circuit was designed, and a second one later. Each finding is listed with its severity, the fix that was taken and the testbench or run that covers it. Figures come from the CI run on a fresh clone of commit 7b4575d ("the CI run") unless another run is named. "Open" means the finding is not closed yet and stands in ``signoff/pending`` or in the notes below.
 
 Findings of the first review
 ----------------------------
@@ -19,7 +19,7 @@ Findings of the first review
      - With the input sampled on both arrays, the LSB nodes swung to about −0.37 V and 1.57 V at full scale and leaked charge through the reset switches.
      - serious
      - The input is sampled on the MSB array only. The LSB array sits at its middle setting (100000 on P, the complement on N) while tracking, and returns to it at the last falling edge of every conversion.
-     - The convert testbench prints the minimum and maximum of each LSB node and top node at every corner. In the CI run of this landing the LSB nodes stayed between −0.022 V and 1.125 V at the three corners (−0.016 V to 1.120 V over the mismatch draws) and the top nodes between −0.055 V and 1.281 V. The short dips below VSS happen for a few ns while plates switch. They are printed and not yet removed, and no junction current was measured. The conversions are within limits at every corner.
+     - The convert testbench prints the minimum and maximum of each LSB node and top node at every corner. In the CI run the LSB nodes stayed between −0.022 V and 1.125 V at the three corners (−0.016 V to 1.120 V over the mismatch draws) and the top nodes between −0.055 V and 1.281 V. The short dips below VSS happen for a few ns while plates switch. They are printed and not yet removed, and no junction current was measured. The conversions are within limits at every corner.
    * - R2
      - The reset switches to VCM had no overdrive at ss_cold.
      - serious
@@ -39,7 +39,7 @@ Findings of the first review
      - The CI time did not add up.
      - minor
      - Runs go in parallel, and each convert run must stay under 10 minutes on one core.
-     - The run times are recorded with each landing. Each convert run took 7.5 to 9.5 minutes on one core with `signoff sim`, and the whole CI run of this landing took 19.4 minutes of wall time (90 CPU-minutes) on 8 cores.
+     - The run times are recorded with each landing. Each convert run took 7.5 to 9.5 minutes on one core with `signoff sim`, and the whole CI run took 18.8 minutes of wall time (84 CPU-minutes) on 8 cores.
    * - R6
      - The drawn cdac had no check as a drawn block.
      - minor
@@ -49,7 +49,7 @@ Findings of the first review
      - K ignored the coupling between the LSB node and the top node.
      - serious
      - K = 64·(1 + c)/(64 + c + p) is written by ``rtl/sar_k_gen.py`` from the cdac netlist's capacitances into ``rtl/sar_k_pkg.sv``.
-     - ``tests/test_k_gen.py`` on a small netlist with p = 0.5 and c = 0.02. The schematic estimates give p = 0.264, c = 0.005 and K = 1.000744 (K_FIXED = 1025). Extracted values wait for the layout.
+     - ``tests/test_k_gen.py`` on a small netlist with p = 0.5 and c = 0.02. On the schematic estimates the generator gives p = 0.264, c = 0.005 and K = 1.000744 (K_FIXED = 1025). Extracted values wait for the layout.
    * - R8
      - One track signal could not give the sampling sequence.
      - minor
@@ -86,7 +86,7 @@ Changes to the plan
 
 **Plates parked at VREF before tracking.** The plan let tracking start from the last conversion's plate pattern. The logic now has a ``park`` output. From the rising edge of cycle 0 to its falling edge, and whenever the macro is enabled but idle, every MSB plate of both sides is driven to VREF while the reset switches hold the top nodes at VCM. Tracking starts at the cycle-0 falling edge, so a sampling switch sees at most VIN + VDDA on its gate against a plate at VREF ≥ VIN. Tracking is 187.5 ns instead of 219 ns, which is still about 12 time constants of the sampler (15 ns).
 
-**Fast VCM leg while the first conversion tracks.** In a run of conversions, the charge that parking puts into VCM and the charge that tracking takes out nearly cancel. A conversion that starts from idle has its plates parked already, so only the tracking step remains. It pulled VCM about 120 mV low at the sampling instant at tt. The fast leg is now also on while such a conversion tracks, and VCM at the first sampling instant is within a few millivolts.
+**Fast VCM leg while the first conversion tracks.** In a run of conversions, the charge that parking puts into VCM and the charge that tracking takes out nearly cancel. A conversion that starts from idle has its plates parked already, so only the tracking step remains. It pulled VCM about 120 mV low at the sampling instant in a convert run at tt before the fix. The fast leg is now also on while such a conversion tracks, and VCM at the first sampling instant is within a few millivolts.
 
 **One driver cell for both sides.** The plan has a driver for each side. Both sides are in one ``dac_driver`` cell, so each bit is buffered once and the N side gets the complement inside the cell.
 

@@ -12,7 +12,7 @@ liven-bridge is a fully differential charge-redistribution SAR ADC hard macro fo
 
 ## Results
 
-All figures below come from the CI run of this landing (`.ci/run` on a clean clone, which ends in `signoff run signoff/adc.toml`). They are transistor-level simulations of the schematic with estimated wire loads and the logic in the loop through d_cosim. Nothing is drawn or extracted yet, and the real-number model is not built, so no figure comes from a layout or from the model. The worst corner is named where the row runs at all three corners (tt 1.2 V 27 °C, ss_cold 1.08 V −40 °C, ff_hot 1.32 V 125 °C).
+All figures below come from one CI run: `.ci/run` on a fresh clone of commit 7b4575d with a copy of the shared documents beside it, which ends in `signoff run signoff/adc.toml`. They are transistor-level simulations of the schematic with estimated wire loads and the logic in the loop through d_cosim. Nothing is drawn or extracted yet, and the real-number model is not built, so no figure comes from a layout or from the model. The worst corner is named where the row runs at all three corners (tt 1.2 V 27 °C, ss_cold 1.08 V −40 °C, ff_hot 1.32 V 125 °C).
 
 | row | limit | result | worst at | status |
 |---|---|---|---|---|
@@ -22,7 +22,7 @@ All figures below come from the CI run of this landing (`.ci/run` on a clean clo
 | conversion started 1 µs after enable, against a settled one | 1 LSB | 0 LSB | all | met |
 | conversion started 300 ns after enable (stretch) | 1 LSB | 0 LSB | all | met |
 | power-down current, VDDA plus VREF | 2 µA | 0.992 µA | ff_hot | met |
-| power at 1 MS/s, VDDA plus VREF, tt | 80 µW | 39.3 µW | tt | met |
+| power at 1 MS/s, VDDA plus VREF, tt | 80 µW | 40.5 µW | tt | met |
 | VCM error at the first sampling instant after enable | 10 mV | 2.31 mV | ss_cold | met |
 | gate-to-channel voltage of the sampling and reset switches, over VDDA | 1 | 0.989 | ss_cold | met |
 | any terminal pair of the sampler's devices, over VDDA | 1 | 1.356 | ss_cold | open |
