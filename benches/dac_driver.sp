@@ -58,440 +58,31 @@ save v(p16) v(p8) v(p4) v(p2) v(p1) v(pl32) v(pl16) v(pl8) v(pl4) v(pl2) v(pl1) 
 tran 50p 1u
 
 * logic levels in every state
+* One row of expected plate levels (in VREF) for each check time, in the order of the
+* plates list. The floating MSB plates at 590 ns are not judged (9).
+set plates = ( p16 p8 p4 p2 p1 pl32 pl16 pl8 pl4 pl2 pl1 n16 n8 n4 n2 n1 nl32 nl16 nl8 nl4 nl2 nl1 )
+compose expect_90n values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose expect_190n values 1 1 1 1 1 1 0 1 0 1 0 1 1 1 1 1 0 1 0 1 0 1
+compose expect_590n values 9 9 9 9 9 1 0 1 0 1 0 9 9 9 9 9 0 1 0 1 0 1
+compose expect_690n values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1
+compose expect_790n values 1 1 0 1 0 1 0 1 0 1 0 0 0 1 0 1 0 1 0 1 0 1
+compose expect_890n values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0
+compose expect_990n values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 let errors = 0
 let checked = 0
-meas tran level find v(p16) at=90n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(p8) at=90n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(p4) at=90n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(p2) at=90n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(p1) at=90n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl32) at=90n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl16) at=90n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl8) at=90n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl4) at=90n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl2) at=90n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl1) at=90n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(n16) at=90n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(n8) at=90n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(n4) at=90n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(n2) at=90n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(n1) at=90n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl32) at=90n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl16) at=90n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl8) at=90n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl4) at=90n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl2) at=90n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl1) at=90n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(p16) at=190n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(p8) at=190n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(p4) at=190n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(p2) at=190n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(p1) at=190n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl32) at=190n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl16) at=190n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl8) at=190n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl4) at=190n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl2) at=190n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl1) at=190n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(n16) at=190n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(n8) at=190n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(n4) at=190n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(n2) at=190n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(n1) at=190n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl32) at=190n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl16) at=190n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl8) at=190n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl4) at=190n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl2) at=190n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl1) at=190n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl32) at=590n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl16) at=590n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl8) at=590n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl4) at=590n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl2) at=590n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl1) at=590n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl32) at=590n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl16) at=590n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl8) at=590n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl4) at=590n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl2) at=590n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl1) at=590n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(p16) at=690n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(p8) at=690n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(p4) at=690n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(p2) at=690n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(p1) at=690n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl32) at=690n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl16) at=690n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl8) at=690n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl4) at=690n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl2) at=690n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl1) at=690n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(n16) at=690n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(n8) at=690n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(n4) at=690n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(n2) at=690n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(n1) at=690n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl32) at=690n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl16) at=690n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl8) at=690n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl4) at=690n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl2) at=690n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl1) at=690n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(p16) at=790n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(p8) at=790n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(p4) at=790n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(p2) at=790n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(p1) at=790n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl32) at=790n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl16) at=790n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl8) at=790n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl4) at=790n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl2) at=790n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl1) at=790n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(n16) at=790n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(n8) at=790n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(n4) at=790n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(n2) at=790n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(n1) at=790n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl32) at=790n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl16) at=790n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl8) at=790n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl4) at=790n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl2) at=790n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl1) at=790n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(p16) at=890n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(p8) at=890n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(p4) at=890n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(p2) at=890n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(p1) at=890n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl32) at=890n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl16) at=890n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl8) at=890n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl4) at=890n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl2) at=890n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl1) at=890n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(n16) at=890n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(n8) at=890n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(n4) at=890n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(n2) at=890n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(n1) at=890n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl32) at=890n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl16) at=890n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl8) at=890n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl4) at=890n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl2) at=890n
-let errors = errors + (abs(level - 1) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl1) at=890n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(p16) at=990n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(p8) at=990n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(p4) at=990n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(p2) at=990n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(p1) at=990n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl32) at=990n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl16) at=990n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl8) at=990n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl4) at=990n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl2) at=990n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(pl1) at=990n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(n16) at=990n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(n8) at=990n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(n4) at=990n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(n2) at=990n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(n1) at=990n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl32) at=990n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl16) at=990n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl8) at=990n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl4) at=990n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl2) at=990n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
-meas tran level find v(nl1) at=990n
-let errors = errors + (abs(level - 0) gt 0.1)
-let checked = checked + 1
+foreach t 90n 190n 590n 690n 790n 890n 990n
+  let expect = expect_$t
+  let k = 0
+  foreach plate $plates
+    if expect[k] lt 2
+      let level = -1
+      meas tran level find v($plate) at=$t
+      let errors = errors + (abs(level - expect[k]) gt 0.1)
+      let checked = checked + 1
+    end
+    let k = k + 1
+  end
+end
 
 * 16-unit plates at 700 ns, p16 rising and n16 falling
 meas tran vdda_level find v(vdda) at=10n

@@ -41,9 +41,9 @@ aleave [l_reset l_sample l_park l_cmp_clk l_d10 l_d9 l_d8 l_d7 l_d6 l_d5 l_d4 l_
 + [a_reset a_sample a_park a_cmp_clk a_d10 a_d9 a_d8 a_d7 a_d6 a_d5 a_d4 a_d3 a_d2 a_d1 a_d0 a_pd a_fast] logic_out
 .model logic_out dac_bridge(out_low=0 out_high='vdd' t_rise=100p t_fall=100p)
 
-* code and raw decisions read back as voltages, one volt a bit
-aread [l_c9 l_c8 l_c7 l_c6 l_c5 l_c4 l_c3 l_c2 l_c1 l_c0 l_r10 l_r9 l_r8 l_r7 l_r6 l_r5 l_r4 l_r3 l_r2 l_r1 l_r0]
-+ [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0] read_out
+* code, raw decisions and the valid strobe read back as voltages, one volt a bit
+aread [l_c9 l_c8 l_c7 l_c6 l_c5 l_c4 l_c3 l_c2 l_c1 l_c0 l_r10 l_r9 l_r8 l_r7 l_r6 l_r5 l_r4 l_r3 l_r2 l_r1 l_r0 l_valid]
++ [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 valid] read_out
 .model read_out dac_bridge(out_low=0 out_high=1 t_rise=100p t_fall=100p)
 bcode code 0 v = 512*v(c9)+256*v(c8)+128*v(c7)+64*v(c6)+32*v(c5)+16*v(c4)+8*v(c3)+4*v(c2)+2*v(c1)+v(c0)
 bmsb msb 0 v = 16*v(r10)+8*v(r9)+4*v(r8)+2*v(r7)+v(r6)

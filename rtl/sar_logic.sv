@@ -51,21 +51,37 @@ module sar_logic
   assign begin_next = running & start & (~converting | cycle == 4'd15);
 
   // VCM fast leg
-  // Besides its 500 ns after enable, the fast leg is on while a conversion
-  // that starts from idle is tracking. Its plates leave VREF with no park
-  // step before them, and the charge they draw through the top nodes would
-  // pull VCM about 120 mV low at the sampling instant.
+  // The 500 ns count starts at the synchronised release of reset, so an
+  // asynchronous enable neither stretches nor cuts it, and the leg is off
+  // while the macro is held in reset. Besides that window, the fast leg is
+  // on while a conversion that starts from idle is tracking. Its plates
+  // leave VREF with no park step before them, and the charge they draw
+  // through the top nodes would pull VCM about 120 mV low at the sampling
+  // instant.
   logic [3:0] fast_count;
   logic       fast_track;
   always_ff @(posedge clk or posedge clear)
     if (clear) fast_count <= '0;
-    else if (fast_count != FAST_CYCLES) fast_count <= fast_count + 1'b1;
+    else if (running && fast_count != FAST_CYCLES) fast_count <= fast_count + 1'b1;
 
   always_ff @(posedge clk or posedge clear)
     if (clear) fast_track <= 1'b0;
     else fast_track <= (begin_next & ~converting) | (fast_track & converting & cycle < 4'd3);
 
-  assign vcm_fast = enable & (fast_count != FAST_CYCLES | fast_track);
+  assign vcm_fast = running & (fast_count != FAST_CYCLES | fast_track);
+
+  // Reset boost refresh
+  // The reset switches' boost capacitors recharge only while reset is low.
+  // While the macro idles, reset is released for the high phase of one
+  // cycle in every 16, and again in cycle 0 of a conversion that starts
+  // from idle, so every sampling instant sees a fully charged boost. The
+  // plates are parked and still then, so the floating top and LSB nodes
+  // keep their charge.
+  logic [3:0] idle_count;
+  always_ff @(posedge clk or posedge clear)
+    if (clear) idle_count <= '0;
+    else if (running && !converting) idle_count <= idle_count + 1'b1;
+    else idle_count <= '0;
 
   always_ff @(posedge clk or posedge clear)
     if (clear) begin
@@ -81,15 +97,22 @@ module sar_logic
 
   // Phase registers. Each switch signal is the AND of a rising-edge and a
   // falling-edge register, so it can move on either edge without a glitch.
-  logic track_rise, park_rise;
+  logic track_rise, park_rise, refresh_rise;
   always_ff @(posedge clk or posedge clear)
     if (clear) begin
       track_rise <= 1'b0;
       park_rise <= 1'b1;
+      refresh_rise <= 1'b0;
     end else begin
       track_rise <= begin_next | (converting & cycle < 4'd3);
       park_rise <= begin_next | ~converting | cycle == 4'd15;
+      refresh_rise <= running & ~converting & (start | idle_count == 4'd15);
     end
+
+  logic refresh_fall;
+  always_ff @(negedge clk or posedge clear)
+    if (clear) refresh_fall <= 1'b0;
+    else refresh_fall <= refresh_rise;
 
   logic track_fall, release_fall, cmp_enable;
   logic [10:0] bits;
@@ -140,7 +163,7 @@ module sar_logic
 
   assign sample = track_rise & track_fall;
   assign park = park_rise & ~track_fall;
-  assign reset = park_rise | ~release_fall;
+  assign reset = (park_rise | ~release_fall) & ~(refresh_rise & ~refresh_fall);
   assign cmp_clk = clk & cmp_enable;
   assign dac = bits;
 
