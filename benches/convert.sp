@@ -35,7 +35,7 @@ rinn vinn_ideal vinn 50
 
 .control
 set num_threads=1
-save code msb lsb vdda vref vref_source xadc.topp xadc.topn xadc.lsbp xadc.lsbn xadc.vcm vsupply#branch vreference#branch
+save code msb lsb valid vdda vref vref_source xadc.topp xadc.topn xadc.lsbp xadc.lsbn xadc.vcm vsupply#branch vreference#branch
 + xadc.p16 xadc.n16 xadc.xsamplep.sg xadc.xsamplen.sg xadc.xsamplep.vs xadc.xsamplen.vs
 + xadc.xsamplep.tg xadc.xsamplen.tg xadc.xsamplep.lg xadc.xsamplen.lg
 tran 2n 9600n uic
@@ -47,6 +47,11 @@ while k < 8
   meas tran code_k find v(code) at=$&t_read
   meas tran msb_k find v(msb) at=$&t_read
   meas tran lsb_k find v(lsb) at=$&t_read
+  let t_from = t_read - 1e-6
+  let valid_peak = 0
+  meas tran valid_peak max v(valid) from=$&t_from to=$&t_read
+  let valid_k = valid_peak gt 0.5
+  echo "valid_$&k = $&valid_k"
   let code_round = floor(code_k + 0.5)
   let msb_round = floor(msb_k + 0.5)
   let lsb_round = floor(lsb_k + 0.5)

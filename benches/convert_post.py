@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.figures import read_figures, worst  # noqa: E402
-from measure.linearity import endpoint_fit  # noqa: E402
+from measure.linearity import check_conversions  # noqa: E402
 
 POINTS = 8
 STRESS = [
@@ -21,12 +21,14 @@ STRESS = [
 def main():
     log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
     names = [f"vd_{k}" for k in range(POINTS)] + [f"code_{k}" for k in range(POINTS)]
+    names += [f"valid_{k}" for k in range(POINTS)]
     names += ["vref_v", "vdda_v"] + STRESS
     figures = read_figures(log.read_text(), names)
 
     vin = [figures[f"vd_{k}"] for k in range(POINTS)]
     codes = [figures[f"code_{k}"] for k in range(POINTS)]
-    fit = endpoint_fit(vin, codes)
+    completed = [figures[f"valid_{k}"] for k in range(POINTS)]
+    fit = check_conversions(vin, codes, figures["vref_v"], completed)
 
     for k, error in enumerate(fit.errors):
         print(f"error_{k}_lsb = {error:.3f}")

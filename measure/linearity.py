@@ -56,3 +56,36 @@ def endpoint_fit(vin, codes):
     offset = codes[low] - gain * vin[low]
     errors = codes - (offset + gain * vin)
     return EndpointFit(gain=gain, offset=offset, errors=errors)
+
+
+# The fitted gain may differ from the designed one by this much before the
+# conversions are taken to be broken rather than inaccurate.
+GAIN_WINDOW = 0.10
+
+
+def check_conversions(vin, codes, vref, completed):
+    """Raise ValueError unless the conversions look like a working converter.
+
+    Every conversion must have completed (one valid strobe each), the codes
+    must rise with the input, and the endpoint gain must lie within 10% of
+    the designed IDEAL_GAIN / vref codes per volt. Offset and gain error are
+    reported by the caller, not bound here.
+    """
+    vin = np.asarray(vin, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    completed = np.asarray(completed, dtype=float)
+    if completed.shape != vin.shape:
+        raise ValueError("one completion flag per conversion is needed")
+    if not np.all(completed == 1):
+        missing = [int(k) for k in np.flatnonzero(completed != 1)]
+        raise ValueError(f"conversions {missing} gave no valid strobe")
+
+    order = np.argsort(vin)
+    if np.any(np.diff(codes[order]) <= 0):
+        raise ValueError("the codes do not rise with the input")
+
+    fit = endpoint_fit(vin, codes)
+    designed = IDEAL_GAIN / vref
+    if not abs(fit.gain / designed - 1.0) <= GAIN_WINDOW:
+        raise ValueError(f"gain {fit.gain:.1f} codes/V is not within 10% of the designed {designed:.1f}")
+    return fit

@@ -3,49 +3,53 @@ from pathlib import Path
 
 import pytest
 
+from measure.weights import k_from_responses, logic_k
+
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 
 spec = importlib.util.spec_from_file_location("sar_k_gen", ROOT / "rtl" / "sar_k_gen.py")
 sar_k_gen = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(sar_k_gen)
 
 
-def test_known_p_and_c(tmp_path):
+def test_k_from_a_known_array():
+    # p = 0.5 and c = 0.02 units: one LSB unit weighs (1 + c) / (64 + c + p) of an MSB unit
+    weight = 1.02 / 64.52
+    k = k_from_responses(63 * weight, 31.0)
+    assert k == pytest.approx(64 * weight, rel=1e-9)
+    assert k_from_responses(2 * 63 * weight, 31.0) == pytest.approx(2 * k)
+    assert k_from_responses(31.0, 63 * weight) != pytest.approx(k)
+
+
+@pytest.mark.parametrize("lsb, msb", [(0.0, 1.0), (-0.03, 0.97), (0.03, 0.0), (float("nan"), 1.0), ("0.03", 1.0)])
+def test_bad_responses_fail(lsb, msb):
+    with pytest.raises(ValueError):
+        k_from_responses(lsb, msb)
+
+
+def test_logic_k_reads_the_package():
+    assert logic_k("localparam logic [11:0] K_FIXED = 12'd1025;") == pytest.approx(1025 / 1024)
+    with pytest.raises(ValueError):
+        logic_k("localparam logic [11:0] K_ONE = 12'd1025;")
+
+
+def test_package_from_a_log(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("k_p = 1.000700\nk_n = 1.001300\nk_logic = 1.0\nk_error = 0.0\n")
     out = tmp_path / "pkg.sv"
-    sar_k_gen.main([str(CASES / "small_cdac.spice"), "--out", str(out)])
-    expected = 64 * 1.02 / (64 + 0.02 + 0.5)
+    sar_k_gen.main([str(log), "--run", "a test run", "--out", str(out)])
     text = out.read_text()
-    assert f"K_FIXED = 12'd{round(expected * 1024)};" in text
-    assert "p = 0.5000, c = 0.0200" in text
-
-    pairs = sar_k_gen.capacitances((CASES / "small_cdac.spice").read_text(), "cdac")
-    p, c, k = sar_k_gen.side_weight(pairs, "topp", "lsbp")
-    assert (p, c) == pytest.approx((0.5, 0.02), abs=1e-4)
-    assert k == pytest.approx(expected, rel=1e-6)
-
-
-def test_coupling_raises_k_and_parasitic_lowers_it():
-    text = (CASES / "small_cdac.spice").read_text()
-    pairs = sar_k_gen.capacitances(text, "cdac")
-    _, _, k = sar_k_gen.side_weight(pairs, "topp", "lsbp")
-    no_coupling = text.replace("ccouplep lsbp topp", "ccouplep lsbp vssa")
-    _, _, k_lower = sar_k_gen.side_weight(sar_k_gen.capacitances(no_coupling, "cdac"), "topp", "lsbp")
-    assert k_lower == pytest.approx(64 / 64.52, rel=1e-5)
-    assert k_lower < 1.0 < k
+    assert f"K_FIXED = 12'd{round(1.001 * 1024)};" in text
+    assert "// run: a test run" in text
+    assert logic_k(text) == pytest.approx(1.001, abs=0.5 / 1024)
 
 
 @pytest.mark.parametrize(
     "text",
-    [
-        "",
-        ".subckt other a b\nc1 a b 1f\n.ends\n",
-        ".subckt cdac topp lsbp\nxc1 lsbp topp cap_cmim w=10u\n.ends\n",
-        ".subckt cdac topp lsbp\nc1 lsbp topp one\n.ends\n",
-        ".subckt cdac topp lsbp\nr1 lsbp topp 1k\n.ends\n",
-    ],
+    ["", "k_p = 1.0\n", "k_p = 1.0\nk_n = one\n", "k_p = 1.0\nk_n = 1.96\n", "k_p = 0.5\nk_n = 1.0\n"],
 )
-def test_garbled_netlist_fails(text):
+def test_garbled_or_implausible_log_fails(tmp_path, text):
+    log = tmp_path / "command.log"
+    log.write_text(text)
     with pytest.raises(ValueError):
-        pairs = sar_k_gen.capacitances(text, "cdac")
-        sar_k_gen.side_weight(pairs, "topp", "lsbp")
+        sar_k_gen.main([str(log), "--run", "x", "--out", str(tmp_path / "pkg.sv")])

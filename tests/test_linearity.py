@@ -75,3 +75,52 @@ def test_worst_point_in_both_orders(bumps):
 def test_garbled_input_fails(vin, codes):
     with pytest.raises(ValueError):
         endpoint_fit(vin, codes)
+
+
+from measure.linearity import check_conversions  # noqa: E402
+
+DONE = np.ones(len(POINTS))
+
+
+def test_working_converter_passes_the_sanity_check():
+    fit = check_conversions(POINTS, ideal_codes(POINTS), VREF, DONE)
+    assert fit.max_error <= 1.0
+
+
+def test_constant_codes_fail():
+    with pytest.raises(ValueError, match="rise"):
+        check_conversions(POINTS, np.full(len(POINTS), 512.0), VREF, DONE)
+    with pytest.raises(ValueError, match="rise"):
+        check_conversions(POINTS, np.zeros(len(POINTS)), VREF, DONE)
+
+
+def test_falling_codes_fail():
+    with pytest.raises(ValueError, match="rise"):
+        check_conversions(POINTS, ideal_codes(-POINTS), VREF, DONE)
+
+
+def test_gain_outside_ten_percent_fails_both_ways():
+    # half the input range, so that twice the gain still fits in 10 bits
+    vin = POINTS / 2
+    for scale in (0.5, 0.88, 1.12, 2.0):
+        codes = np.round(scale * 496 * vin + 512)
+        with pytest.raises(ValueError, match="gain"):
+            check_conversions(vin, codes, VREF, DONE)
+    for scale in (0.92, 1.08):
+        codes = np.round(scale * 496 * vin + 512)
+        check_conversions(vin, codes, VREF, DONE)
+
+
+def test_gain_is_judged_against_the_reference():
+    codes = ideal_codes(POINTS)
+    with pytest.raises(ValueError, match="gain"):
+        check_conversions(POINTS, codes, 2 * VREF, DONE)
+
+
+def test_missing_strobe_fails():
+    done = DONE.copy()
+    done[5] = 0
+    with pytest.raises(ValueError, match=r"\[5\]"):
+        check_conversions(POINTS, ideal_codes(POINTS), VREF, done)
+    with pytest.raises(ValueError):
+        check_conversions(POINTS, ideal_codes(POINTS), VREF, DONE[:7])
