@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD := build/rtl
 RTL := rtl/sar_k_pkg.sv rtl/sar_logic.sv
 
-.PHONY: all rtl generate test pytest signoff convert setup clean
+.PHONY: all rtl generate kpackage test pytest signoff convert setup clean
 
 all: rtl
 
@@ -21,7 +21,15 @@ $(BUILD)/yosys.log: $(RTL)
 # generated sources, committed with their generators
 generate:
 	$(PYTHON) cells/cdac_gen.py cells/cdac.spice
-	$(PYTHON) rtl/sar_k_gen.py cells/cdac.spice --out rtl/sar_k_pkg.sv
+
+# K measured on the core at tt, then the logic's package from it
+K_RUN ?= signoff sim signoff/adc.toml k --corner tt
+K_LOG := build/signoff/adc.sim.k/spec/k/tt/command.log
+# The testbench's own row fails while the package is stale, so its exit status is
+# not used here; the generator fails if the run printed no K.
+kpackage:
+	-signoff sim signoff/adc.toml k --corner tt
+	$(PYTHON) rtl/sar_k_gen.py $(K_LOG) --run "$(K_RUN)" --out rtl/sar_k_pkg.sv
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -r requirements.txt
@@ -29,14 +37,27 @@ setup:
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: rtl
+signoff: rtl gds
+	signoff run signoff/cdac.toml
 	signoff run signoff/adc.toml
 
-test: rtl pytest signoff
+test: rtl rules pytest signoff
 
 # the eight conversions at the typical corner
-convert: rtl
+convert: rtl gds
 	signoff sim signoff/adc.toml convert --corner tt
 
 clean:
 	rm -rf build
+
+# drawn cdac and the project's own rule check; PYTHON_EXE is a python with KLayout's module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+.PHONY: gds rules
+
+gds:
+	@"$(KLAYOUT_PYTHON)" -c "import klayout.db" 2>/dev/null || { echo "gds: no python with klayout.db (PYTHON_EXE='$(KLAYOUT_PYTHON)')" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/cdac.py build/gds/cdac.gds
+
+rules: gds
+	$(KLAYOUT_PYTHON) layout/rules.py build/gds/cdac.gds

@@ -8,11 +8,6 @@ UNIT = "w=10u l=10u"
 MSB = (16, 8, 4, 2, 1)
 LSB = (32, 16, 8, 4, 2, 1)
 
-# estimated wire loads until the array is drawn
-TOP_WIRE = "60f"
-LSB_WIRE = "40f"
-LSB_TO_TOP = "0.75f"
-
 
 def side(name):
     top, lsb = f"top{name}", f"lsb{name}"
@@ -38,11 +33,6 @@ def side(name):
             lines.append(f"xc{plate}_{index} {lsb} {plate} cap_cmim {UNIT}")
     lines.append("")
 
-    lines.append("* wire loads")
-    lines.append(f"cwiretop{name} {top} vssa {TOP_WIRE}")
-    lines.append(f"cwirelsb{name} {lsb} vssa {LSB_WIRE}")
-    lines.append(f"ccouple{name} {lsb} {top} {LSB_TO_TOP}")
-    lines.append("")
     return lines
 
 
