@@ -61,3 +61,18 @@ gds:
 
 rules: gds
 	$(KLAYOUT_PYTHON) layout/rules.py build/gds/cdac.gds
+
+# Block testbenches at the crossings of the specification's ranges, outside CI.
+# Each block's shortest testbench runs once at each crossing corner, and the
+# results, failures too, go into doc/crossings.md.
+CROSSINGS := ss_cold_high,ff_hot_low,ss_passives_bcs,ff_passives_wcs
+CROSSING_BENCHES := sampler comparator comparator_noise dac_driver vcm_source k
+
+.PHONY: crossings
+crossings: rtl gds
+	mkdir -p build/crossings
+	-signoff sim crossings/adc.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/adc > build/crossings/adc.log 2>&1
+	-signoff sim crossings/cdac.toml cdac --corner $(CROSSINGS) --out build/crossings/cdac > build/crossings/cdac.log 2>&1
+	$(PYTHON) crossings/report.py --notes crossings/notes.md --out doc/crossings.md \
+		--section "Block testbenches" "signoff sim crossings/adc.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0" build/crossings/adc.log \
+		--section "Drawn cdac" "signoff sim crossings/cdac.toml cdac --corner $(CROSSINGS)" build/crossings/cdac.log

@@ -38,7 +38,8 @@ cwire out 0 10f
 .control
 set num_threads=1
 save v(clk) v(out) v(vdda) v(inp) v(inn) i(vvdda)
-tran 20p 1600n 0 100p
+* A 100 ps step let a 0.5 mV decision flip during regeneration at ff_hot, so the step is held at 20 ps.
+tran 20p 1600n 0 20p
 
 meas tran supply avg v(vdda) from=1n to=10n
 let half = supply/2

@@ -1,0 +1,124 @@
+* comparator noise bench: input-referred noise estimated from .noise of the frozen integration phase
+
+.include $ROOT/cells/comparator.spice
+
+* KLU breaks .noise
+.option sparse
+
+* supplies
+vvdda vdda 0 {vdd}
+vvddl vddl 0 {vdd}
+
+* clocked copy at VCM with 0.5 mV, for the integration time
+vclk clk 0 pulse(0 {vdd} 20n 100p 100p 31.15n 62.5n 3)
+vinp source_p 0 0.60025
+vinn source_n 0 0.59975
+xr_source_p source_p inp 0 rppd w=10u l=1.7u
+xr_source_n source_n inn 0 rppd w=10u l=1.7u
+ctop_p inp 0 4.7p
+ctop_n inn 0 4.7p
+xdut inp inn clk out vdda 0 comparator
+xload_n load_out out 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xload_p load_out out vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+cwire out 0 10f
+
+* frozen copy: clock high, latch nodes held at the supply
+* The drains are held at their mid-integration level, which the transient sets below. The output is the
+* difference of the two hold currents, so the input-referred density does not depend on the 10 kohm scale.
+vclock_high clock_high 0 {vdd}
+vcm cm 0 0.6
+vdiff frozen_source_p cm dc 0 ac 1
+xr_frozen_p frozen_source_p frozen_inp 0 rppd w=10u l=1.7u
+xr_frozen_n cm frozen_inn 0 rppd w=10u l=1.7u
+cfrozen_top_p frozen_inp 0 4.7p
+cfrozen_top_n frozen_inn 0 4.7p
+xfrozen frozen_inp frozen_inn clock_high frozen_out vdda 0 comparator
+vhold_p xfrozen.drain_p 0 1
+vhold_n xfrozen.drain_n 0 1
+vlatch_p xfrozen.latch_p 0 {vdd}
+vlatch_n xfrozen.latch_n 0 {vdd}
+hsense_p sense_p 0 vhold_p 1e4
+hsense_n sense_n 0 vhold_n 1e4
+
+* resistance and temperature for the rppd noise check
+iprobe 0 probe 1m
+xr_probe probe 0 0 rppd w=10u l=1.7u
+btemperature temperature 0 v=temper
+
+.control
+set num_threads=1
+save v(clk) v(xdut.drain_p) v(xdut.drain_n) v(xdut.latch_p) v(xdut.latch_n) v(vdda)
+tran 5p 160n 0 20p
+
+* integration time at the third clock edge
+* T runs from the drains' first 10 mV of fall to the moment the latch nodes are 50 mV below the supply,
+* where the latch NMOS have taken over from the pair. The clock buffer's delay is left out of T.
+meas tran supply avg v(vdda) from=1n to=10n
+let half = supply/2
+let drain_cm = (v(xdut.drain_p)+v(xdut.drain_n))/2
+let latch_cm = (v(xdut.latch_p)+v(xdut.latch_n))/2
+let start_level = supply - 0.01
+let end_level = supply - 0.05
+let t_clock = -1
+let t_start = -1
+let t_end = -1
+meas tran t_clock when v(clk)=$&half rise=3
+meas tran t_start when drain_cm=$&start_level fall=1 td=$&t_clock
+meas tran t_end when latch_cm=$&end_level fall=1 td=$&t_clock
+let t_mid = (t_start + t_end)/2
+let hold_level = -1
+meas tran hold_level find drain_cm at=$&t_mid
+let integration_ns = (t_end - t_start)*1e9
+let timing_ok = (t_clock gt 0) and (t_start gt t_clock) and (t_end gt t_start) and (t_end lt t_clock + 3e-9)
+let timing_ok = timing_ok and (hold_level gt 0) and (hold_level lt supply)
+
+* frozen operating point
+alter vhold_p dc = $&hold_level
+alter vhold_n dc = $&hold_level
+save all
+op
+let resistance = v(probe)/1e-3
+let kelvin = v(temperature) + 273.15
+let pair_current_ua = -i(vhold_p)*1e6
+
+* white input-referred density S, the floor between flicker noise and the input network
+noise v(sense_p,sense_n) vdiff dec 20 1e6 1e10 1
+setplot noise1
+let density = inoise_spectrum^2
+let gain2 = onoise_spectrum^2/density
+let rppd_part = (onoise_n.xr_frozen_p.nr1^2 + onoise_n.xr_frozen_n.nr1^2)/gain2
+let pair_part = (onoise_n.xfrozen.xm_input_p.nsg13_lv_nmos^2 + onoise_n.xfrozen.xm_input_n.nsg13_lv_nmos^2)/gain2
+let floor = vecmin(density)
+let last = length(density) - 1
+let index = -1
+let k = 0
+while k le last
+  if density[k] le floor
+    let index = k
+  end
+  let k = k + 1
+end
+
+* the two rppd must give 4kTR each, and the input pair most of S
+let s = density[index]
+let floor_mhz = frequency[index]/1e6
+let rppd_ratio = rppd_part[index]/(2*4*1.380649e-23*op1.kelvin*op1.resistance)
+let pair_share = pair_part[index]/s
+let noise_ok = (index gt 0) and (index lt last) and (rppd_ratio gt 0.9) and (rppd_ratio lt 1.1) and (pair_share gt 0.5)
+
+echo "integration_ns = $&tran1.integration_ns"
+echo "hold_v = $&tran1.hold_level"
+echo "pair_current_ua = $&op1.pair_current_ua"
+echo "floor_mhz = $&floor_mhz"
+echo "rppd_noise_ratio = $&rppd_ratio"
+echo "pair_share = $&pair_share"
+echo "density_v2hz = $&s"
+if tran1.timing_ok and noise_ok
+  let sigma_mv = sqrt(s/(2*tran1.integration_ns*1e-9))*1e3
+  echo "sigma_mv = $&sigma_mv"
+else
+  echo "no sigma_mv: a timing measure or a noise check failed"
+end
+.endc
+
+.end
