@@ -1,5 +1,7 @@
 vcm_source wake-up from power-down with the fast leg
 
+.csparam reference={vref}
+
 .include $ROOT/cells/vcm_source.spice
 
 * supplies
@@ -31,10 +33,13 @@ let vcm_error_500ns_mv = (vcm_600n - vcm_final)*1e3
 let vcm_mv = vcm_final*1e3
 let weak_current_ua = -weak_ref*1e6
 let pd_current_ua = -(pd_vdda + pd_vref)*1e6
+let nominal = 0.6*reference
+let level_error_mv = max(abs(vcm_600n - nominal), abs(vcm_final - nominal))*1e3
 echo "vcm_error_500ns_mv = $&vcm_error_500ns_mv"
 echo "vcm_mv = $&vcm_mv"
 echo "weak_current_ua = $&weak_current_ua"
 echo "pd_current_ua = $&pd_current_ua"
+echo "level_error_mv = $&level_error_mv"
 .endc
 
 .end

@@ -26,14 +26,15 @@ xr_weak_1 weak_top weak_a vssa rppd w=0.5u l=150u b=0 $ 5 equal units near 78k, 
 xr_weak_2 weak_a vcm vssa rppd w=0.5u l=150u b=0 $ 2 of 5 units above the tap
 xr_weak_3 vcm weak_b vssa rppd w=0.5u l=150u b=0 $ 3 of 5 units below the tap
 xr_weak_4 weak_b weak_c vssa rppd w=0.5u l=150u b=0 $ equal unit
-xr_weak_5 weak_c weak_foot vssa rppd w=0.5u l=150u b=0 $ equal unit
+xr_weak_5 weak_c weak_trim vssa rppd w=0.5u l=150u b=0 $ equal unit
+xr_weak_trim weak_trim weak_foot vssa rppd w=0.5u l=11u b=0 $ about 6k, centres vcm at 0.6 vref with the short foot
 
 * Stacked foot, copied 80 times in the fast leg. An off fast foot leaks into the weak leg's
-* 84k at ff_hot, and the stack keeps that near a nanoampere.
-xm_weak_foot_1 weak_foot pd_b weak_foot_1 vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ one finger of the fast foot
-xm_weak_foot_2 weak_foot_1 pd_b weak_foot_2 vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ one finger of the fast foot
-xm_weak_foot_3 weak_foot_2 pd_b weak_foot_3 vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ one finger of the fast foot
-xm_weak_foot_4 weak_foot_3 pd_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ one finger of the fast foot
+* 94k at ff_hot, and the stack keeps that near a nanoampere. The foot's on-resistance sits
+* below the tap and follows VDDA, so it is kept near 1% of the leg. With a stack of four
+* 0.3u devices VCM rose 14 mV at 1.08 V and 125 C.
+xm_weak_foot_1 weak_foot pd_b weak_foot_1 vssa sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u $ one finger of the fast foot
+xm_weak_foot_2 weak_foot_1 pd_b vssa vssa sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u $ one finger of the fast foot
 
 * fast leg
 xm_fast_switch fast_top fast_en_b vref vref sg13_lv_pmos w=40u l=0.13u ng=80 as=12p ad=12p ps=128u pd=128u $ 80 copies of the weak switch, same drop as the weak leg
@@ -44,12 +45,11 @@ xr_fast_4 fast_d fast_e vssa rppd w=10u l=37.5u b=0 $ 80 times the weak unit's c
 xr_fast_5 fast_e fast_trim vssa rppd w=10u l=37.5u b=0 $ 80 times the weak unit's conductance
 
 * The fast leg's 210 uA drops about 10 mV across the 50 ohm of vref, which would leave vcm
-* 5 mV low until the weak leg takes over. This extra 8% of a unit raises the fast ratio to match.
-xr_fast_trim fast_trim fast_foot vssa rppd w=10u l=2.65u b=0 $ about 80 ohm, 0.08 of a fast unit
-xm_fast_foot_1 fast_foot fast_en fast_foot_1 vssa sg13_lv_nmos w=24u l=0.13u ng=80 as=7.2p ad=7.2p ps=96u pd=96u $ 80 copies of the weak foot
-xm_fast_foot_2 fast_foot_1 fast_en fast_foot_2 vssa sg13_lv_nmos w=24u l=0.13u ng=80 as=7.2p ad=7.2p ps=96u pd=96u $ 80 copies of the weak foot
-xm_fast_foot_3 fast_foot_2 fast_en fast_foot_3 vssa sg13_lv_nmos w=24u l=0.13u ng=80 as=7.2p ad=7.2p ps=96u pd=96u $ 80 copies of the weak foot
-xm_fast_foot_4 fast_foot_3 fast_en vssa vssa sg13_lv_nmos w=24u l=0.13u ng=80 as=7.2p ad=7.2p ps=96u pd=96u $ 80 copies of the weak foot
+* 5 mV low until the weak leg takes over. About 8% of a unit beyond the copy of the weak
+* leg's trim raises the fast ratio to match.
+xr_fast_trim fast_trim fast_foot vssa rppd w=10u l=5.2u b=0 $ about 150 ohm, the weak trim over 80 plus 0.08 of a fast unit
+xm_fast_foot_1 fast_foot fast_en fast_foot_1 vssa sg13_lv_nmos w=48u l=0.13u ng=80 as=14.4p ad=14.4p ps=144u pd=144u $ 80 copies of the weak foot
+xm_fast_foot_2 fast_foot_1 fast_en vssa vssa sg13_lv_nmos w=48u l=0.13u ng=80 as=14.4p ad=14.4p ps=144u pd=144u $ 80 copies of the weak foot
 
 * power-down clamp
 xm_clamp_1 vcm pd_t clamp_mid vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ stacked pair leaks less at 0.6 V
