@@ -13,21 +13,21 @@ vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
 rclock clock_source clk 50
 vreset rst_n 0 pwl(0 0 50n 0 50.1n {vdd})
 venable enable 0 pwl(0 0 100n 0 100.1n {vdd})
-* start rises mid-cycle, clear of the clock edge at 1000 ns
-vstart start 0 pwl(0 0 1030n 0 1030.1n {vdd})
+* start rises mid-cycle, clear of the clock edge at 500 ns
+vstart start 0 pwl(0 0 530n 0 530.1n {vdd})
 
-* Conversion k begins at 1062.5 ns + k us and samples 218.75 ns later.
+* Conversion k begins at 562.5 ns + k us and samples 218.75 ns later.
 * Each input moves 500 ns before its conversion begins, while the samplers are open.
 vinp_source vinp_ideal 0 pwl(0 {vcm_in+vd0/2}
-+ 1562.4n {vcm_in+vd0/2} 1562.5n {vcm_in+vd1/2} 2562.4n {vcm_in+vd1/2} 2562.5n {vcm_in+vd2/2}
-+ 3562.4n {vcm_in+vd2/2} 3562.5n {vcm_in+vd3/2} 4562.4n {vcm_in+vd3/2} 4562.5n {vcm_in+vd4/2}
-+ 5562.4n {vcm_in+vd4/2} 5562.5n {vcm_in+vd5/2} 6562.4n {vcm_in+vd5/2} 6562.5n {vcm_in+vd6/2}
-+ 7562.4n {vcm_in+vd6/2} 7562.5n {vcm_in+vd7/2})
++ 1062.4n {vcm_in+vd0/2} 1062.5n {vcm_in+vd1/2} 2062.4n {vcm_in+vd1/2} 2062.5n {vcm_in+vd2/2}
++ 3062.4n {vcm_in+vd2/2} 3062.5n {vcm_in+vd3/2} 4062.4n {vcm_in+vd3/2} 4062.5n {vcm_in+vd4/2}
++ 5062.4n {vcm_in+vd4/2} 5062.5n {vcm_in+vd5/2} 6062.4n {vcm_in+vd5/2} 6062.5n {vcm_in+vd6/2}
++ 7062.4n {vcm_in+vd6/2} 7062.5n {vcm_in+vd7/2})
 vinn_source vinn_ideal 0 pwl(0 {vcm_in-vd0/2}
-+ 1562.4n {vcm_in-vd0/2} 1562.5n {vcm_in-vd1/2} 2562.4n {vcm_in-vd1/2} 2562.5n {vcm_in-vd2/2}
-+ 3562.4n {vcm_in-vd2/2} 3562.5n {vcm_in-vd3/2} 4562.4n {vcm_in-vd3/2} 4562.5n {vcm_in-vd4/2}
-+ 5562.4n {vcm_in-vd4/2} 5562.5n {vcm_in-vd5/2} 6562.4n {vcm_in-vd5/2} 6562.5n {vcm_in-vd6/2}
-+ 7562.4n {vcm_in-vd6/2} 7562.5n {vcm_in-vd7/2})
++ 1062.4n {vcm_in-vd0/2} 1062.5n {vcm_in-vd1/2} 2062.4n {vcm_in-vd1/2} 2062.5n {vcm_in-vd2/2}
++ 3062.4n {vcm_in-vd2/2} 3062.5n {vcm_in-vd3/2} 4062.4n {vcm_in-vd3/2} 4062.5n {vcm_in-vd4/2}
++ 5062.4n {vcm_in-vd4/2} 5062.5n {vcm_in-vd5/2} 6062.4n {vcm_in-vd5/2} 6062.5n {vcm_in-vd6/2}
++ 7062.4n {vcm_in-vd6/2} 7062.5n {vcm_in-vd7/2})
 rinp vinp_ideal vinp 50
 rinn vinn_ideal vinn 50
 
@@ -38,12 +38,12 @@ set num_threads=1
 save code msb lsb valid vdda vref vref_source xadc.topp xadc.topn xadc.lsbp xadc.lsbn xadc.vcm vsupply#branch vreference#branch
 + xadc.p16 xadc.n16 xadc.xsamplep.sg xadc.xsamplen.sg xadc.xsamplep.vs xadc.xsamplen.vs
 + xadc.xsamplep.tg xadc.xsamplen.tg xadc.xsamplep.lg xadc.xsamplen.lg
-tran 2n 9600n uic
+tran 2n 8780n uic
 
-* code k is registered 1 us after its conversion begins and read 500 ns later
+* code k is registered 1 us after its conversion begins and read 200 ns later
 let k = 0
 while k < 8
-  let t_read = 2562.5e-9 + k*1e-6
+  let t_read = 1762.5e-9 + k*1e-6
   meas tran code_k find v(code) at=$&t_read
   meas tran msb_k find v(msb) at=$&t_read
   meas tran lsb_k find v(lsb) at=$&t_read
@@ -71,20 +71,20 @@ echo "vd_7 = $&vd_7"
 echo "vref_v = $&reference"
 
 * supply and reference power over the eight conversions
-meas tran supply_current avg vsupply#branch from=1062.5n to=9062.5n
-meas tran reference_current avg vreference#branch from=1062.5n to=9062.5n
+meas tran supply_current avg vsupply#branch from=562.5n to=8562.5n
+meas tran reference_current avg vreference#branch from=562.5n to=8562.5n
 let power = -(supply_current*supply + reference_current*reference)*1e6
 echo "power_uw = $&power"
 
 * node ranges while converting
-meas tran topp_min min v(xadc.topp) from=1062.5n to=9062.5n
-meas tran topp_max max v(xadc.topp) from=1062.5n to=9062.5n
-meas tran topn_min min v(xadc.topn) from=1062.5n to=9062.5n
-meas tran topn_max max v(xadc.topn) from=1062.5n to=9062.5n
-meas tran lsbp_min min v(xadc.lsbp) from=1062.5n to=9062.5n
-meas tran lsbp_max max v(xadc.lsbp) from=1062.5n to=9062.5n
-meas tran lsbn_min min v(xadc.lsbn) from=1062.5n to=9062.5n
-meas tran lsbn_max max v(xadc.lsbn) from=1062.5n to=9062.5n
+meas tran topp_min min v(xadc.topp) from=562.5n to=8562.5n
+meas tran topp_max max v(xadc.topp) from=562.5n to=8562.5n
+meas tran topn_min min v(xadc.topn) from=562.5n to=8562.5n
+meas tran topn_max max v(xadc.topn) from=562.5n to=8562.5n
+meas tran lsbp_min min v(xadc.lsbp) from=562.5n to=8562.5n
+meas tran lsbp_max max v(xadc.lsbp) from=562.5n to=8562.5n
+meas tran lsbn_min min v(xadc.lsbn) from=562.5n to=8562.5n
+meas tran lsbn_max max v(xadc.lsbn) from=562.5n to=8562.5n
 echo "top_p_min_v = $&topp_min"
 echo "top_p_max_v = $&topp_max"
 echo "top_n_min_v = $&topn_min"
@@ -108,18 +108,18 @@ let reset_vcm_p = v(xadc.xsamplep.tg) - v(xadc.vcm)
 let reset_vcm_n = v(xadc.xsamplen.tg) - v(xadc.vcm)
 let reset_lsb_vcm_p = v(xadc.xsamplep.lg) - v(xadc.vcm)
 let reset_lsb_vcm_n = v(xadc.xsamplen.lg) - v(xadc.vcm)
-meas tran stress_sample_plate_p max sample_plate_p from=1062.5n to=9062.5n
-meas tran stress_sample_plate_n max sample_plate_n from=1062.5n to=9062.5n
-meas tran stress_sample_input_p max sample_input_p from=1062.5n to=9062.5n
-meas tran stress_sample_input_n max sample_input_n from=1062.5n to=9062.5n
-meas tran stress_reset_top_p max reset_top_p from=1062.5n to=9062.5n
-meas tran stress_reset_top_n max reset_top_n from=1062.5n to=9062.5n
-meas tran stress_reset_lsb_p max reset_lsb_p from=1062.5n to=9062.5n
-meas tran stress_reset_lsb_n max reset_lsb_n from=1062.5n to=9062.5n
-meas tran stress_reset_vcm_p max reset_vcm_p from=1062.5n to=9062.5n
-meas tran stress_reset_vcm_n max reset_vcm_n from=1062.5n to=9062.5n
-meas tran stress_reset_lsb_vcm_p max reset_lsb_vcm_p from=1062.5n to=9062.5n
-meas tran stress_reset_lsb_vcm_n max reset_lsb_vcm_n from=1062.5n to=9062.5n
+meas tran stress_sample_plate_p max sample_plate_p from=562.5n to=8562.5n
+meas tran stress_sample_plate_n max sample_plate_n from=562.5n to=8562.5n
+meas tran stress_sample_input_p max sample_input_p from=562.5n to=8562.5n
+meas tran stress_sample_input_n max sample_input_n from=562.5n to=8562.5n
+meas tran stress_reset_top_p max reset_top_p from=562.5n to=8562.5n
+meas tran stress_reset_top_n max reset_top_n from=562.5n to=8562.5n
+meas tran stress_reset_lsb_p max reset_lsb_p from=562.5n to=8562.5n
+meas tran stress_reset_lsb_n max reset_lsb_n from=562.5n to=8562.5n
+meas tran stress_reset_vcm_p max reset_vcm_p from=562.5n to=8562.5n
+meas tran stress_reset_vcm_n max reset_vcm_n from=562.5n to=8562.5n
+meas tran stress_reset_lsb_vcm_p max reset_lsb_vcm_p from=562.5n to=8562.5n
+meas tran stress_reset_lsb_vcm_n max reset_lsb_vcm_n from=562.5n to=8562.5n
 echo "stress_sample_plate_p = $&stress_sample_plate_p"
 echo "stress_sample_plate_n = $&stress_sample_plate_n"
 echo "stress_sample_input_p = $&stress_sample_input_p"
