@@ -72,7 +72,5 @@ CROSSING_BENCHES := sampler comparator comparator_noise dac_driver vcm_source k
 crossings: rtl gds
 	mkdir -p build/crossings
 	-signoff sim crossings/adc.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/adc > build/crossings/adc.log 2>&1
-	-signoff sim crossings/cdac.toml cdac --corner $(CROSSINGS) --out build/crossings/cdac > build/crossings/cdac.log 2>&1
 	$(PYTHON) crossings/report.py --notes crossings/notes.md --out doc/crossings.md \
-		--section "Block testbenches" "signoff sim crossings/adc.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0" build/crossings/adc.log \
-		--section "Drawn cdac" "signoff sim crossings/cdac.toml cdac --corner $(CROSSINGS)" build/crossings/cdac.log
+		--section "Block testbenches" "signoff sim crossings/adc.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0" build/crossings/adc.log

@@ -1,231 +1,416 @@
-sampler bench: tracking, top and LSB reset, stress and power-down leakage
+sampler bench: tracking, top and LSB reset, boost, stress and power-down leakage
 
 .include $ROOT/cells/sampler.spice
+.include $ROOT/cells/dac_driver.spice
+.include $ROOT/cells/vcm_source.spice
 
-* conversion starts 100 ns (vin 0 V) and 1100 ns (vin 1 V), idle from 2100 ns, power-down from 2300 ns
-.param t0=100n t1=1100n tidle=2100n tpd=2300n tr=100p
-.param ts0='t0+218.75n' ts1='t1+218.75n'
+* Both samplers with their arrays, the plate drivers and the VCM source, sequenced by the
+* logic through d_cosim. The comparator is left out and its decisions come from the bench,
+* each equal to the one a full-scale input gives, so every conversion ends with all plates of
+* one side at VREF and the other side's at VSS.
+.csparam supply={vdd}
 
-* supplies and input
-vdd_a vdda 0 'vdd'
-vss_a vssa 0 0
-vin_src vin_s 0 pwl(0 0 600n 0 '600n+tr' 1.0)
-rin vin_s vin 50
-vcm_src vcm_s 0 pwl(0 0.6 tpd 0.6 'tpd+100n' 0)
-rcm vcm_s vcm 2.5k
-ccm vcm 0 30p
+* supplies, the samplers' own apart
+vsupply vdda 0 pwl(0 0 20n {vdd})
+vlogic vddd 0 pwl(0 0 20n {vdd})
+vground vssa 0 0
+vreference vref_source 0 pwl(0 0 20n {vref})
+rreference vref_source vref 50
+vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
+rclock clock_source clk 50
+vreset rst_n 0 pwl(0 0 50n 0 50.1n {vdd})
 
-* logic inputs
-vreset reset 0 pwl(0 0 20n 0 '20n+tr' 'vdd' ts0 'vdd' 'ts0+tr' 0
-+ t1 0 't1+tr' 'vdd' ts1 'vdd' 'ts1+tr' 0 tidle 0 'tidle+tr' 'vdd')
-vsample sample 0 pwl(0 0 't0+31.25n' 0 't0+31.35n' 'vdd' 't0+250n' 'vdd' 't0+250.1n' 0
-+ 't1+31.25n' 0 't1+31.35n' 'vdd' 't1+250n' 'vdd' 't1+250.1n' 0)
-vpd pd 0 pwl(0 0 tpd 0 'tpd+tr' 'vdd')
+* Conversions begin at the clock edges of 250.5 ns (W, just after enable) and 1250.5 ns (R, in a
+* run), then the macro idles for 5 us, and conversion I begins at 7250.5 ns. Enable falls 10 ns
+* after the last DAC update of I, rises again at 8500 ns for conversion P at 8625.5 ns, falls
+* in cycle 8 of P, and rises at 9400 ns to fall again from idle at 9800 ns.
+venable enable 0 pwl(0 0 100n 0 100.1n {vdd} 8229.25n {vdd} 8229.35n 0 8500n 0 8500.1n {vdd}
++ 9169.25n {vdd} 9169.35n 0 9400n 0 9400.1n {vdd} 9800n {vdd} 9800.1n 0)
+vstart start 0 pwl(0 0 220n 0 220.1n {vdd} 1280n {vdd} 1280.1n 0 7220n 0 7220.1n {vdd} 7280n {vdd} 7280.1n 0
++ 8590n 0 8590.1n {vdd} 8650n {vdd} 8650.1n 0)
 
-* plate drivers
-* The bench starts idle with the plates parked at VREF and reset rising at 20 ns. Every plate is parked at
-* VREF from each start, floats while sample is high and
-* then takes the starting pattern (b16 at VREF). The gates open 0.5 ns after sample falls. Idle parks
-* the plates again and pd takes them to VSS. The series resistors give the drivers' 3.4 ns.
-vlev_msb drv16_s 0 pwl(0 'vref' tpd 'vref' 'tpd+tr' 0)
-rdrv_msb drv16_s drv16 50
-vlev_rest drv_rest_s 0 pwl(0 'vref' 't0+250n' 'vref' 't0+250.1n' 0
-+ t1 0 't1+tr' 'vref' 't1+250n' 'vref' 't1+250.1n' 0
-+ tidle 0 'tidle+tr' 'vref' tpd 'vref' 'tpd+tr' 0)
-rdrv_rest drv_rest_s drv_rest 50
-ven en 0 pwl(0 'vdd' 't0+31.25n' 'vdd' 't0+31.35n' 0 't0+250.5n' 0 't0+250.6n' 'vdd'
-+ 't1+31.25n' 'vdd' 't1+31.35n' 0 't1+250.5n' 0 't1+250.6n' 'vdd')
-ven_b en_b 0 pwl(0 0 't0+31.25n' 0 't0+31.35n' 'vdd' 't0+250.5n' 'vdd' 't0+250.6n' 0
-+ 't1+31.25n' 0 't1+31.35n' 'vdd' 't1+250.5n' 'vdd' 't1+250.6n' 0)
-xdn16 d16 en drv16 0 sg13_lv_nmos w=16u l=0.13u as=4.8p ad=4.8p ps=33u pd=33u
-xdp16 d16 en_b drv16 vdda sg13_lv_pmos w=32u l=0.13u as=9.6p ad=9.6p ps=65u pd=65u
-xdn8 d8 en drv_rest 0 sg13_lv_nmos w=8u l=0.13u as=2.4p ad=2.4p ps=17u pd=17u
-xdp8 d8 en_b drv_rest vdda sg13_lv_pmos w=16u l=0.13u as=4.8p ad=4.8p ps=33u pd=33u
-xdn4 d4 en drv_rest 0 sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=9u pd=9u
-xdp4 d4 en_b drv_rest vdda sg13_lv_pmos w=8u l=0.13u as=2.4p ad=2.4p ps=17u pd=17u
-xdn2 d2 en drv_rest 0 sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=5u pd=5u
-xdp2 d2 en_b drv_rest vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=9u pd=9u
-xdn1 d1 en drv_rest 0 sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xdp1 d1 en_b drv_rest vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=5u pd=5u
-rd16 d16 b16 1.37k
-rd8 d8 b8 2.8k
-rd4 d4 b4 5.6k
-rd2 d2 b2 11.3k
-rd1 d1 b1 22.6k
+* inputs at -1 V, then +1 V for R, then -1 V again, moved while the samplers are open
+vinp_source vinp_ideal 0 pwl(0 0 850n 0 850.1n 1 2800n 1 2800.1n 0)
+vinn_source vinn_ideal 0 pwl(0 1 850n 1 850.1n 0 2800n 0 2800.1n 1)
+rinp vinp_ideal vinp 50
+rinn vinn_ideal vinn 50
+vdecision decision_source 0 pwl(0 {vdd} 1270n {vdd} 1270.1n 0 2800n 0 2800.1n {vdd})
+rdecision decision_source cmp 1k
 
-* sampler under test
-.ic v(top)=0.6 v(lsb)=0.6
-x1 vin b16 b8 b4 b2 b1 top lsb vcm sample reset pd vdda vssa sampler
+* SAR logic, bridged as in the converter testbenches
+aenter [clk rst_n enable start cmp] [l_clk l_rst_n l_enable l_start l_cmp] logic_in
+.model logic_in adc_bridge(in_low='0.5*vdd' in_high='0.5*vdd' rise_delay=10p fall_delay=10p)
+alogic [l_clk l_rst_n l_enable l_start l_cmp]
++ [l_reset l_sample l_park l_cmp_clk l_d10 l_d9 l_d8 l_d7 l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0 l_pd l_fast
++ l_c9 l_c8 l_c7 l_c6 l_c5 l_c4 l_c3 l_c2 l_c1 l_c0
++ l_r10 l_r9 l_r8 l_r7 l_r6 l_r5 l_r4 l_r3 l_r2 l_r1 l_r0 l_valid] sar
+.model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_logic.vvp"]
+aleave [l_reset l_sample l_park l_cmp_clk l_d10 l_d9 l_d8 l_d7 l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0 l_pd l_fast]
++ [reset sample park cmp_clk d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 pd vcm_fast] logic_out
+.model logic_out dac_bridge(out_low=0 out_high='vdd' t_rise=100p t_fall=100p)
 
-* MSB array of this side
-xc16_0 top b16 cap_cmim w=10u l=10u
-xc16_1 top b16 cap_cmim w=10u l=10u
-xc16_2 top b16 cap_cmim w=10u l=10u
-xc16_3 top b16 cap_cmim w=10u l=10u
-xc16_4 top b16 cap_cmim w=10u l=10u
-xc16_5 top b16 cap_cmim w=10u l=10u
-xc16_6 top b16 cap_cmim w=10u l=10u
-xc16_7 top b16 cap_cmim w=10u l=10u
-xc16_8 top b16 cap_cmim w=10u l=10u
-xc16_9 top b16 cap_cmim w=10u l=10u
-xc16_10 top b16 cap_cmim w=10u l=10u
-xc16_11 top b16 cap_cmim w=10u l=10u
-xc16_12 top b16 cap_cmim w=10u l=10u
-xc16_13 top b16 cap_cmim w=10u l=10u
-xc16_14 top b16 cap_cmim w=10u l=10u
-xc16_15 top b16 cap_cmim w=10u l=10u
-xc8_0 top b8 cap_cmim w=10u l=10u
-xc8_1 top b8 cap_cmim w=10u l=10u
-xc8_2 top b8 cap_cmim w=10u l=10u
-xc8_3 top b8 cap_cmim w=10u l=10u
-xc8_4 top b8 cap_cmim w=10u l=10u
-xc8_5 top b8 cap_cmim w=10u l=10u
-xc8_6 top b8 cap_cmim w=10u l=10u
-xc8_7 top b8 cap_cmim w=10u l=10u
-xc4_0 top b4 cap_cmim w=10u l=10u
-xc4_1 top b4 cap_cmim w=10u l=10u
-xc4_2 top b4 cap_cmim w=10u l=10u
-xc4_3 top b4 cap_cmim w=10u l=10u
-xc2_0 top b2 cap_cmim w=10u l=10u
-xc2_1 top b2 cap_cmim w=10u l=10u
-xc1_0 top b1 cap_cmim w=10u l=10u
+* samplers under test
+xsamplep vinp p16 p8 p4 p2 p1 topp lsbp vcm sample reset pd vdda vssa sampler
+xsamplen vinn n16 n8 n4 n2 n1 topn lsbn vcm sample reset pd vdda vssa sampler
 
-* bridge, LSB array and comparator input
-xc_bridge lsb top cap_cmim w=10u l=10u
-xc_lsb lsb 0 cap_cmim w=80u l=80u
-c_top top 0 50f
+* plate drivers and VCM source
+xdrive d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 sample park pd p16 p8 p4 p2 p1 pl32 pl16 pl8 pl4 pl2 pl1
++ n16 n8 n4 n2 n1 nl32 nl16 nl8 nl4 nl2 nl1 vref vddd vssa dac_driver
+xvcm vref vcm pd vcm_fast vddd vssa vcm_source
+cwirevcm vcm vssa 80f
+
+* arrays, one unit is 10u x 10u
+xc_p16 topp p16 cap_cmim w=10u l=160u
+xc_p8 topp p8 cap_cmim w=10u l=80u
+xc_p4 topp p4 cap_cmim w=10u l=40u
+xc_p2 topp p2 cap_cmim w=10u l=20u
+xc_p1 topp p1 cap_cmim w=10u l=10u
+xc_pb lsbp topp cap_cmim w=10u l=10u
+xc_pl32 lsbp pl32 cap_cmim w=10u l=320u
+xc_pl16 lsbp pl16 cap_cmim w=10u l=160u
+xc_pl8 lsbp pl8 cap_cmim w=10u l=80u
+xc_pl4 lsbp pl4 cap_cmim w=10u l=40u
+xc_pl2 lsbp pl2 cap_cmim w=10u l=20u
+xc_pl1 lsbp pl1 cap_cmim w=10u l=10u
+xc_n16 topn n16 cap_cmim w=10u l=160u
+xc_n8 topn n8 cap_cmim w=10u l=80u
+xc_n4 topn n4 cap_cmim w=10u l=40u
+xc_n2 topn n2 cap_cmim w=10u l=20u
+xc_n1 topn n1 cap_cmim w=10u l=10u
+xc_nb lsbn topn cap_cmim w=10u l=10u
+xc_nl32 lsbn nl32 cap_cmim w=10u l=320u
+xc_nl16 lsbn nl16 cap_cmim w=10u l=160u
+xc_nl8 lsbn nl8 cap_cmim w=10u l=80u
+xc_nl4 lsbn nl4 cap_cmim w=10u l=40u
+xc_nl2 lsbn nl2 cap_cmim w=10u l=20u
+xc_nl1 lsbn nl1 cap_cmim w=10u l=10u
+
+* wires and the comparator's inputs
+ctopp topp vssa 110f
+ctopn topn vssa 110f
+clsbp lsbp vssa 40f
+clsbn lsbn vssa 40f
 
 .control
 set num_threads=1
-tran 0.1n 4000n
+* A 1 ns step limit, because at 0.1 ns ngspice stopped on a clock edge in the idle with
+* "timestep too small".
+tran 0.1n 10800n 0 1n uic
 
-* settling at the sampling instants
-let top_diff = v(top) - v(vcm)
-let lsb_diff = v(lsb) - v(vcm)
-let plate_diff = abs(v(b16) - v(vin))
-let plate_diff = (plate_diff + abs(v(b8) - v(vin)) + abs(plate_diff - abs(v(b8) - v(vin))))/2
-let plate_diff = (plate_diff + abs(v(b4) - v(vin)) + abs(plate_diff - abs(v(b4) - v(vin))))/2
-let plate_diff = (plate_diff + abs(v(b2) - v(vin)) + abs(plate_diff - abs(v(b2) - v(vin))))/2
-let plate_diff = (plate_diff + abs(v(b1) - v(vin)) + abs(plate_diff - abs(v(b1) - v(vin))))/2
-let top0 = 1
-let top1 = 1
-let lsb0 = 1
-let lsb1 = 1
-let plate0 = 1
-let plate1 = 1
-let ipd = 1
-meas tran top0 find top_diff at=318.8n
-meas tran top1 find top_diff at=1318.8n
-meas tran lsb0 find lsb_diff at=318.8n
-meas tran lsb1 find lsb_diff at=1318.8n
-meas tran plate0 find plate_diff at=318.8n
-meas tran plate1 find plate_diff at=1318.8n
-meas tran ipd avg vdd_a#branch from=3500n to=4000n
+* settling and boost just before the sampling instants, the cycle-3 falling edges
+let top_diff_p = v(topp) - v(vcm)
+let top_diff_n = v(topn) - v(vcm)
+let lsb_diff_p = v(lsbp) - v(vcm)
+let lsb_diff_n = v(lsbn) - v(vcm)
+let plate_diff = abs(v(p16) - v(vinp))
+let plate_diff = (plate_diff + abs(v(p8) - v(vinp)) + abs(plate_diff - abs(v(p8) - v(vinp))))/2
+let plate_diff = (plate_diff + abs(v(p4) - v(vinp)) + abs(plate_diff - abs(v(p4) - v(vinp))))/2
+let plate_diff = (plate_diff + abs(v(p2) - v(vinp)) + abs(plate_diff - abs(v(p2) - v(vinp))))/2
+let plate_diff = (plate_diff + abs(v(p1) - v(vinp)) + abs(plate_diff - abs(v(p1) - v(vinp))))/2
+let plate_diff = (plate_diff + abs(v(n16) - v(vinn)) + abs(plate_diff - abs(v(n16) - v(vinn))))/2
+let plate_diff = (plate_diff + abs(v(n8) - v(vinn)) + abs(plate_diff - abs(v(n8) - v(vinn))))/2
+let plate_diff = (plate_diff + abs(v(n4) - v(vinn)) + abs(plate_diff - abs(v(n4) - v(vinn))))/2
+let plate_diff = (plate_diff + abs(v(n2) - v(vinn)) + abs(plate_diff - abs(v(n2) - v(vinn))))/2
+let plate_diff = (plate_diff + abs(v(n1) - v(vinn)) + abs(plate_diff - abs(v(n1) - v(vinn))))/2
+let boost_top = v(xsamplep.tg) - v(vcm)
+let boost_lsb = v(xsamplep.lg) - v(vcm)
+meas tran top_p_wake find top_diff_p at=468.75n
+meas tran top_n_wake find top_diff_n at=468.75n
+meas tran lsb_p_wake find lsb_diff_p at=468.75n
+meas tran lsb_n_wake find lsb_diff_n at=468.75n
+meas tran plate_wake find plate_diff at=468.75n
+meas tran boost_top_wake find boost_top at=468.75n
+meas tran boost_lsb_wake find boost_lsb at=468.75n
+meas tran top_p_run find top_diff_p at=1468.75n
+meas tran top_n_run find top_diff_n at=1468.75n
+meas tran lsb_p_run find lsb_diff_p at=1468.75n
+meas tran lsb_n_run find lsb_diff_n at=1468.75n
+meas tran plate_run find plate_diff at=1468.75n
+meas tran boost_top_run find boost_top at=1468.75n
+meas tran boost_lsb_run find boost_lsb at=1468.75n
+meas tran top_p_idle find top_diff_p at=7468.75n
+meas tran top_n_idle find top_diff_n at=7468.75n
+meas tran lsb_p_idle find lsb_diff_p at=7468.75n
+meas tran lsb_n_idle find lsb_diff_n at=7468.75n
+meas tran plate_idle find plate_diff at=7468.75n
+meas tran boost_top_idle find boost_top at=7468.75n
+meas tran boost_lsb_idle find boost_lsb at=7468.75n
+meas tran top_p_enable find top_diff_p at=8843.75n
+meas tran top_n_enable find top_diff_n at=8843.75n
+meas tran lsb_p_enable find lsb_diff_p at=8843.75n
+meas tran lsb_n_enable find lsb_diff_n at=8843.75n
+meas tran plate_enable find plate_diff at=8843.75n
+meas tran boost_top_enable find boost_top at=8843.75n
+meas tran boost_lsb_enable find boost_lsb at=8843.75n
+meas tran boost_top_idle_end find boost_top at=7249n
+meas tran boost_lsb_idle_end find boost_lsb at=7249n
+meas tran ipd avg vsupply#branch from=10300n to=10800n
 
-let top_error_mv = 1e3*(abs(top0) + abs(top1) + abs(abs(top0) - abs(top1)))/2
-let lsb_error_mv = 1e3*(abs(lsb0) + abs(lsb1) + abs(abs(lsb0) - abs(lsb1)))/2
-let plate_error_mv = 1e3*(plate0 + plate1 + abs(plate0 - plate1))/2
-let pd_current_ua = -1e6*ipd
+* worst of the four instants and both sides
+let top_error = 0
+let lsb_error = 0
+let plate_error = 0
+let top_error = (top_error + abs(top_p_wake) + abs(top_error - abs(top_p_wake)))/2
+let lsb_error = (lsb_error + abs(lsb_p_wake) + abs(lsb_error - abs(lsb_p_wake)))/2
+let top_error = (top_error + abs(top_n_wake) + abs(top_error - abs(top_n_wake)))/2
+let lsb_error = (lsb_error + abs(lsb_n_wake) + abs(lsb_error - abs(lsb_n_wake)))/2
+let plate_error = (plate_error + plate_wake + abs(plate_error - plate_wake))/2
+let top_error = (top_error + abs(top_p_run) + abs(top_error - abs(top_p_run)))/2
+let lsb_error = (lsb_error + abs(lsb_p_run) + abs(lsb_error - abs(lsb_p_run)))/2
+let top_error = (top_error + abs(top_n_run) + abs(top_error - abs(top_n_run)))/2
+let lsb_error = (lsb_error + abs(lsb_n_run) + abs(lsb_error - abs(lsb_n_run)))/2
+let plate_error = (plate_error + plate_run + abs(plate_error - plate_run))/2
+let top_error = (top_error + abs(top_p_idle) + abs(top_error - abs(top_p_idle)))/2
+let lsb_error = (lsb_error + abs(lsb_p_idle) + abs(lsb_error - abs(lsb_p_idle)))/2
+let top_error = (top_error + abs(top_n_idle) + abs(top_error - abs(top_n_idle)))/2
+let lsb_error = (lsb_error + abs(lsb_n_idle) + abs(lsb_error - abs(lsb_n_idle)))/2
+let plate_error = (plate_error + plate_idle + abs(plate_error - plate_idle))/2
+let top_error = (top_error + abs(top_p_enable) + abs(top_error - abs(top_p_enable)))/2
+let lsb_error = (lsb_error + abs(lsb_p_enable) + abs(lsb_error - abs(lsb_p_enable)))/2
+let top_error = (top_error + abs(top_n_enable) + abs(top_error - abs(top_n_enable)))/2
+let lsb_error = (lsb_error + abs(lsb_n_enable) + abs(lsb_error - abs(lsb_n_enable)))/2
+let plate_error = (plate_error + plate_enable + abs(plate_error - plate_enable))/2
+let top_error_mv = 1e3*top_error
+let lsb_error_mv = 1e3*lsb_error
+let plate_error_mv = 1e3*plate_error
+let pd_current_ua = -1e6*ipd/2
 echo "top_error_mv = $&top_error_mv"
 echo "lsb_error_mv = $&lsb_error_mv"
 echo "plate_error_mv = $&plate_error_mv"
 echo "pd_current_ua = $&pd_current_ua"
 
-* largest gate to terminal voltage of any device in the sampler
-let stress = 0*v(vin)
-let stress = (stress + abs(v(pd)-v(x1.pdb)) + abs(stress - abs(v(pd)-v(x1.pdb))))/2
+* reset gates' boost above VCM on side P, and its lowest share of the boost in a run
+echo "boost_top_wake_v = $&boost_top_wake"
+echo "boost_top_run_v = $&boost_top_run"
+echo "boost_top_idle_v = $&boost_top_idle"
+echo "boost_top_enable_v = $&boost_top_enable"
+echo "boost_top_idle_end_v = $&boost_top_idle_end"
+echo "boost_lsb_wake_v = $&boost_lsb_wake"
+echo "boost_lsb_run_v = $&boost_lsb_run"
+echo "boost_lsb_idle_v = $&boost_lsb_idle"
+echo "boost_lsb_enable_v = $&boost_lsb_enable"
+echo "boost_lsb_idle_end_v = $&boost_lsb_idle_end"
+let boost_share = boost_top_wake/boost_top_run
+let boost_share = (boost_share + boost_top_idle/boost_top_run - abs(boost_share - boost_top_idle/boost_top_run))/2
+let boost_share = (boost_share + boost_top_enable/boost_top_run - abs(boost_share - boost_top_enable/boost_top_run))/2
+let boost_share = (boost_share + boost_top_idle_end/boost_top_run - abs(boost_share - boost_top_idle_end/boost_top_run))/2
+let boost_share = (boost_share + boost_lsb_wake/boost_lsb_run - abs(boost_share - boost_lsb_wake/boost_lsb_run))/2
+let boost_share = (boost_share + boost_lsb_idle/boost_lsb_run - abs(boost_share - boost_lsb_idle/boost_lsb_run))/2
+let boost_share = (boost_share + boost_lsb_enable/boost_lsb_run - abs(boost_share - boost_lsb_enable/boost_lsb_run))/2
+let boost_share = (boost_share + boost_lsb_idle_end/boost_lsb_run - abs(boost_share - boost_lsb_idle_end/boost_lsb_run))/2
+echo "boost_share = $&boost_share"
+
+* largest voltage between the gate and the drain or source of any device of either sampler,
+* off devices included, from the end of the power-up ramp
+let stress = 0*v(vdda)
+let stress = (stress + abs(v(pd)-v(xsamplep.pd_b)) + abs(stress - abs(v(pd)-v(xsamplep.pd_b))))/2
 let stress = (stress + abs(v(pd)-v(vssa)) + abs(stress - abs(v(pd)-v(vssa))))/2
 let stress = (stress + abs(v(pd)-v(vdda)) + abs(stress - abs(v(pd)-v(vdda))))/2
-let stress = (stress + abs(v(x1.pdb)-v(x1.pdt)) + abs(stress - abs(v(x1.pdb)-v(x1.pdt))))/2
-let stress = (stress + abs(v(x1.pdb)-v(vssa)) + abs(stress - abs(v(x1.pdb)-v(vssa))))/2
-let stress = (stress + abs(v(x1.pdb)-v(vdda)) + abs(stress - abs(v(x1.pdb)-v(vdda))))/2
-let stress = (stress + abs(v(sample)-v(x1.sampleb)) + abs(stress - abs(v(sample)-v(x1.sampleb))))/2
+let stress = (stress + abs(v(sample)-v(xsamplep.sample_b)) + abs(stress - abs(v(sample)-v(xsamplep.sample_b))))/2
 let stress = (stress + abs(v(sample)-v(vssa)) + abs(stress - abs(v(sample)-v(vssa))))/2
 let stress = (stress + abs(v(sample)-v(vdda)) + abs(stress - abs(v(sample)-v(vdda))))/2
-let stress = (stress + abs(v(reset)-v(x1.resetb)) + abs(stress - abs(v(reset)-v(x1.resetb))))/2
-let stress = (stress + abs(v(reset)-v(vssa)) + abs(stress - abs(v(reset)-v(vssa))))/2
+let stress = (stress + abs(v(xsamplep.sample_b)-v(xsamplep.sample_slow_r)) + abs(stress - abs(v(xsamplep.sample_b)-v(xsamplep.sample_slow_r))))/2
+let stress = (stress + abs(v(xsamplep.sample_b)-v(vdda)) + abs(stress - abs(v(xsamplep.sample_b)-v(vdda))))/2
+let stress = (stress + abs(v(xsamplep.sample_b)-v(xsamplep.sample_slow)) + abs(stress - abs(v(xsamplep.sample_b)-v(xsamplep.sample_slow))))/2
+let stress = (stress + abs(v(xsamplep.sample_b)-v(vssa)) + abs(stress - abs(v(xsamplep.sample_b)-v(vssa))))/2
+let stress = (stress + abs(v(xsamplep.sample_slow)-v(xsamplep.track_b)) + abs(stress - abs(v(xsamplep.sample_slow)-v(xsamplep.track_b))))/2
+let stress = (stress + abs(v(xsamplep.sample_slow)-v(vdda)) + abs(stress - abs(v(xsamplep.sample_slow)-v(vdda))))/2
+let stress = (stress + abs(v(xsamplep.pd_b)-v(xsamplep.track_b)) + abs(stress - abs(v(xsamplep.pd_b)-v(xsamplep.track_b))))/2
+let stress = (stress + abs(v(xsamplep.pd_b)-v(vdda)) + abs(stress - abs(v(xsamplep.pd_b)-v(vdda))))/2
+let stress = (stress + abs(v(xsamplep.sample_slow)-v(xsamplep.track_m)) + abs(stress - abs(v(xsamplep.sample_slow)-v(xsamplep.track_m))))/2
+let stress = (stress + abs(v(xsamplep.sample_slow)-v(vssa)) + abs(stress - abs(v(xsamplep.sample_slow)-v(vssa))))/2
+let stress = (stress + abs(v(xsamplep.pd_b)-v(xsamplep.track_m)) + abs(stress - abs(v(xsamplep.pd_b)-v(xsamplep.track_m))))/2
+let stress = (stress + abs(v(xsamplep.track_b)-v(xsamplep.son)) + abs(stress - abs(v(xsamplep.track_b)-v(xsamplep.son))))/2
+let stress = (stress + abs(v(xsamplep.track_b)-v(vssa)) + abs(stress - abs(v(xsamplep.track_b)-v(vssa))))/2
+let stress = (stress + abs(v(xsamplep.track_b)-v(vdda)) + abs(stress - abs(v(xsamplep.track_b)-v(vdda))))/2
+let stress = (stress + abs(v(xsamplep.son)-v(xsamplep.son_b)) + abs(stress - abs(v(xsamplep.son)-v(xsamplep.son_b))))/2
+let stress = (stress + abs(v(xsamplep.son)-v(vssa)) + abs(stress - abs(v(xsamplep.son)-v(vssa))))/2
+let stress = (stress + abs(v(xsamplep.son)-v(vdda)) + abs(stress - abs(v(xsamplep.son)-v(vdda))))/2
+let stress = (stress + abs(v(pd)-v(xsamplep.en_slow_r)) + abs(stress - abs(v(pd)-v(xsamplep.en_slow_r))))/2
+let stress = (stress + abs(v(pd)-v(xsamplep.en_slow)) + abs(stress - abs(v(pd)-v(xsamplep.en_slow))))/2
+let stress = (stress + abs(v(reset)-v(xsamplep.ron_b)) + abs(stress - abs(v(reset)-v(xsamplep.ron_b))))/2
 let stress = (stress + abs(v(reset)-v(vdda)) + abs(stress - abs(v(reset)-v(vdda))))/2
-let stress = (stress + abs(v(x1.sampleb)-v(x1.son_m)) + abs(stress - abs(v(x1.sampleb)-v(x1.son_m))))/2
-let stress = (stress + abs(v(x1.sampleb)-v(vdda)) + abs(stress - abs(v(x1.sampleb)-v(vdda))))/2
-let stress = (stress + abs(v(x1.pdt)-v(x1.son)) + abs(stress - abs(v(x1.pdt)-v(x1.son))))/2
-let stress = (stress + abs(v(x1.pdt)-v(x1.son_m)) + abs(stress - abs(v(x1.pdt)-v(x1.son_m))))/2
-let stress = (stress + abs(v(x1.sampleb)-v(x1.son)) + abs(stress - abs(v(x1.sampleb)-v(x1.son))))/2
-let stress = (stress + abs(v(x1.sampleb)-v(vssa)) + abs(stress - abs(v(x1.sampleb)-v(vssa))))/2
-let stress = (stress + abs(v(x1.pdt)-v(vssa)) + abs(stress - abs(v(x1.pdt)-v(vssa))))/2
-let stress = (stress + abs(v(x1.son)-v(x1.soff)) + abs(stress - abs(v(x1.son)-v(x1.soff))))/2
-let stress = (stress + abs(v(x1.son)-v(vssa)) + abs(stress - abs(v(x1.son)-v(vssa))))/2
-let stress = (stress + abs(v(x1.son)-v(vdda)) + abs(stress - abs(v(x1.son)-v(vdda))))/2
-let stress = (stress + abs(v(x1.resetb)-v(x1.ron_m)) + abs(stress - abs(v(x1.resetb)-v(x1.ron_m))))/2
-let stress = (stress + abs(v(x1.resetb)-v(vssa)) + abs(stress - abs(v(x1.resetb)-v(vssa))))/2
-let stress = (stress + abs(v(x1.pdb)-v(x1.ron)) + abs(stress - abs(v(x1.pdb)-v(x1.ron))))/2
-let stress = (stress + abs(v(x1.pdb)-v(x1.ron_m)) + abs(stress - abs(v(x1.pdb)-v(x1.ron_m))))/2
-let stress = (stress + abs(v(x1.resetb)-v(x1.ron)) + abs(stress - abs(v(x1.resetb)-v(x1.ron))))/2
-let stress = (stress + abs(v(x1.resetb)-v(vdda)) + abs(stress - abs(v(x1.resetb)-v(vdda))))/2
-let stress = (stress + abs(v(x1.ron)-v(x1.roff)) + abs(stress - abs(v(x1.ron)-v(x1.roff))))/2
-let stress = (stress + abs(v(x1.ron)-v(vssa)) + abs(stress - abs(v(x1.ron)-v(vssa))))/2
-let stress = (stress + abs(v(x1.ron)-v(vdda)) + abs(stress - abs(v(x1.ron)-v(vdda))))/2
-let stress = (stress + abs(v(x1.resetb)-v(x1.rtr_m)) + abs(stress - abs(v(x1.resetb)-v(x1.rtr_m))))/2
-let stress = (stress + abs(v(x1.pdt)-v(x1.rtrack)) + abs(stress - abs(v(x1.pdt)-v(x1.rtrack))))/2
-let stress = (stress + abs(v(x1.pdt)-v(x1.rtr_m)) + abs(stress - abs(v(x1.pdt)-v(x1.rtr_m))))/2
-let stress = (stress + abs(v(x1.resetb)-v(x1.rtrack)) + abs(stress - abs(v(x1.resetb)-v(x1.rtrack))))/2
-let stress = (stress + abs(v(x1.rtrack)-v(x1.rgnd)) + abs(stress - abs(v(x1.rtrack)-v(x1.rgnd))))/2
-let stress = (stress + abs(v(x1.rtrack)-v(vssa)) + abs(stress - abs(v(x1.rtrack)-v(vssa))))/2
-let stress = (stress + abs(v(x1.rtrack)-v(vdda)) + abs(stress - abs(v(x1.rtrack)-v(vdda))))/2
-let stress = (stress + abs(v(x1.son)-v(x1.sgnd)) + abs(stress - abs(v(x1.son)-v(x1.sgnd))))/2
-let stress = (stress + abs(v(x1.sgnd)-v(x1.sbot)) + abs(stress - abs(v(x1.sgnd)-v(x1.sbot))))/2
-let stress = (stress + abs(v(x1.sgnd)-v(vssa)) + abs(stress - abs(v(x1.sgnd)-v(vssa))))/2
-let stress = (stress + abs(v(x1.sg)-v(vdda)) + abs(stress - abs(v(x1.sg)-v(vdda))))/2
-let stress = (stress + abs(v(x1.sg)-v(x1.st)) + abs(stress - abs(v(x1.sg)-v(x1.st))))/2
-let stress = (stress + abs(v(x1.sg)-v(x1.vs)) + abs(stress - abs(v(x1.sg)-v(x1.vs))))/2
-let stress = (stress + abs(v(x1.sg)-v(x1.sbot)) + abs(stress - abs(v(x1.sg)-v(x1.sbot))))/2
-let stress = (stress + abs(v(x1.sp)-v(x1.sg)) + abs(stress - abs(v(x1.sp)-v(x1.sg))))/2
-let stress = (stress + abs(v(x1.sp)-v(x1.st)) + abs(stress - abs(v(x1.sp)-v(x1.st))))/2
-let stress = (stress + abs(v(x1.son)-v(x1.sp)) + abs(stress - abs(v(x1.son)-v(x1.sp))))/2
-let stress = (stress + abs(v(x1.son)-v(x1.sbot)) + abs(stress - abs(v(x1.son)-v(x1.sbot))))/2
-let stress = (stress + abs(v(x1.sg)-v(x1.sp)) + abs(stress - abs(v(x1.sg)-v(x1.sp))))/2
-let stress = (stress + abs(v(vdda)-v(x1.sg)) + abs(stress - abs(v(vdda)-v(x1.sg))))/2
-let stress = (stress + abs(v(vdda)-v(x1.sx)) + abs(stress - abs(v(vdda)-v(x1.sx))))/2
-let stress = (stress + abs(v(x1.soff)-v(x1.sx)) + abs(stress - abs(v(x1.soff)-v(x1.sx))))/2
-let stress = (stress + abs(v(x1.soff)-v(vssa)) + abs(stress - abs(v(x1.soff)-v(vssa))))/2
-let stress = (stress + abs(v(x1.sg)-v(b16)) + abs(stress - abs(v(x1.sg)-v(b16))))/2
-let stress = (stress + abs(v(x1.sg)-v(b8)) + abs(stress - abs(v(x1.sg)-v(b8))))/2
-let stress = (stress + abs(v(x1.sg)-v(b4)) + abs(stress - abs(v(x1.sg)-v(b4))))/2
-let stress = (stress + abs(v(x1.sg)-v(b2)) + abs(stress - abs(v(x1.sg)-v(b2))))/2
-let stress = (stress + abs(v(x1.sg)-v(b1)) + abs(stress - abs(v(x1.sg)-v(b1))))/2
-let stress = (stress + abs(v(x1.rgnd)-v(x1.tbot)) + abs(stress - abs(v(x1.rgnd)-v(x1.tbot))))/2
-let stress = (stress + abs(v(x1.rgnd)-v(vssa)) + abs(stress - abs(v(x1.rgnd)-v(vssa))))/2
-let stress = (stress + abs(v(x1.tg)-v(vdda)) + abs(stress - abs(v(x1.tg)-v(vdda))))/2
-let stress = (stress + abs(v(x1.tg)-v(x1.tt)) + abs(stress - abs(v(x1.tg)-v(x1.tt))))/2
-let stress = (stress + abs(v(x1.tg)-v(vcm)) + abs(stress - abs(v(x1.tg)-v(vcm))))/2
-let stress = (stress + abs(v(x1.tg)-v(x1.tbot)) + abs(stress - abs(v(x1.tg)-v(x1.tbot))))/2
-let stress = (stress + abs(v(x1.tp)-v(x1.tg)) + abs(stress - abs(v(x1.tp)-v(x1.tg))))/2
-let stress = (stress + abs(v(x1.tp)-v(x1.tt)) + abs(stress - abs(v(x1.tp)-v(x1.tt))))/2
-let stress = (stress + abs(v(x1.ron)-v(x1.tp)) + abs(stress - abs(v(x1.ron)-v(x1.tp))))/2
-let stress = (stress + abs(v(x1.ron)-v(x1.tbot)) + abs(stress - abs(v(x1.ron)-v(x1.tbot))))/2
-let stress = (stress + abs(v(x1.tg)-v(x1.tp)) + abs(stress - abs(v(x1.tg)-v(x1.tp))))/2
-let stress = (stress + abs(v(vdda)-v(x1.tg)) + abs(stress - abs(v(vdda)-v(x1.tg))))/2
-let stress = (stress + abs(v(vdda)-v(x1.tx)) + abs(stress - abs(v(vdda)-v(x1.tx))))/2
-let stress = (stress + abs(v(x1.roff)-v(x1.tx)) + abs(stress - abs(v(x1.roff)-v(x1.tx))))/2
-let stress = (stress + abs(v(x1.roff)-v(vssa)) + abs(stress - abs(v(x1.roff)-v(vssa))))/2
-let stress = (stress + abs(v(x1.tg)-v(top)) + abs(stress - abs(v(x1.tg)-v(top))))/2
-let stress = (stress + abs(v(x1.rgnd)-v(x1.lbot)) + abs(stress - abs(v(x1.rgnd)-v(x1.lbot))))/2
-let stress = (stress + abs(v(x1.lg)-v(vdda)) + abs(stress - abs(v(x1.lg)-v(vdda))))/2
-let stress = (stress + abs(v(x1.lg)-v(x1.lt)) + abs(stress - abs(v(x1.lg)-v(x1.lt))))/2
-let stress = (stress + abs(v(x1.lg)-v(vcm)) + abs(stress - abs(v(x1.lg)-v(vcm))))/2
-let stress = (stress + abs(v(x1.lg)-v(x1.lbot)) + abs(stress - abs(v(x1.lg)-v(x1.lbot))))/2
-let stress = (stress + abs(v(x1.lp)-v(x1.lg)) + abs(stress - abs(v(x1.lp)-v(x1.lg))))/2
-let stress = (stress + abs(v(x1.lp)-v(x1.lt)) + abs(stress - abs(v(x1.lp)-v(x1.lt))))/2
-let stress = (stress + abs(v(x1.ron)-v(x1.lp)) + abs(stress - abs(v(x1.ron)-v(x1.lp))))/2
-let stress = (stress + abs(v(x1.ron)-v(x1.lbot)) + abs(stress - abs(v(x1.ron)-v(x1.lbot))))/2
-let stress = (stress + abs(v(x1.lg)-v(x1.lp)) + abs(stress - abs(v(x1.lg)-v(x1.lp))))/2
-let stress = (stress + abs(v(vdda)-v(x1.lg)) + abs(stress - abs(v(vdda)-v(x1.lg))))/2
-let stress = (stress + abs(v(vdda)-v(x1.lx)) + abs(stress - abs(v(vdda)-v(x1.lx))))/2
-let stress = (stress + abs(v(x1.roff)-v(x1.lx)) + abs(stress - abs(v(x1.roff)-v(x1.lx))))/2
-let stress = (stress + abs(v(x1.lg)-v(lsb)) + abs(stress - abs(v(x1.lg)-v(lsb))))/2
-let stress_v = vecmax(stress)
+let stress = (stress + abs(v(xsamplep.en_slow)-v(xsamplep.ron_b)) + abs(stress - abs(v(xsamplep.en_slow)-v(xsamplep.ron_b))))/2
+let stress = (stress + abs(v(xsamplep.en_slow)-v(vdda)) + abs(stress - abs(v(xsamplep.en_slow)-v(vdda))))/2
+let stress = (stress + abs(v(xsamplep.pd_b)-v(xsamplep.ron_b)) + abs(stress - abs(v(xsamplep.pd_b)-v(xsamplep.ron_b))))/2
+let stress = (stress + abs(v(reset)-v(xsamplep.ron_m1)) + abs(stress - abs(v(reset)-v(xsamplep.ron_m1))))/2
+let stress = (stress + abs(v(reset)-v(vssa)) + abs(stress - abs(v(reset)-v(vssa))))/2
+let stress = (stress + abs(v(xsamplep.en_slow)-v(xsamplep.ron_m2)) + abs(stress - abs(v(xsamplep.en_slow)-v(xsamplep.ron_m2))))/2
+let stress = (stress + abs(v(xsamplep.en_slow)-v(xsamplep.ron_m1)) + abs(stress - abs(v(xsamplep.en_slow)-v(xsamplep.ron_m1))))/2
+let stress = (stress + abs(v(xsamplep.pd_b)-v(xsamplep.ron_m2)) + abs(stress - abs(v(xsamplep.pd_b)-v(xsamplep.ron_m2))))/2
+let stress = (stress + abs(v(xsamplep.ron_b)-v(xsamplep.ron)) + abs(stress - abs(v(xsamplep.ron_b)-v(xsamplep.ron))))/2
+let stress = (stress + abs(v(xsamplep.ron_b)-v(vssa)) + abs(stress - abs(v(xsamplep.ron_b)-v(vssa))))/2
+let stress = (stress + abs(v(xsamplep.ron_b)-v(vdda)) + abs(stress - abs(v(xsamplep.ron_b)-v(vdda))))/2
+let stress = (stress + abs(v(xsamplep.pd_b)-v(xsamplep.leak_r)) + abs(stress - abs(v(xsamplep.pd_b)-v(xsamplep.leak_r))))/2
+let stress = (stress + abs(v(xsamplep.pd_b)-v(xsamplep.leak_g)) + abs(stress - abs(v(xsamplep.pd_b)-v(xsamplep.leak_g))))/2
+let stress = (stress + abs(v(xsamplep.pd_b)-v(vcm)) + abs(stress - abs(v(xsamplep.pd_b)-v(vcm))))/2
+let stress = (stress + abs(v(pd)-v(xsamplep.leak_g)) + abs(stress - abs(v(pd)-v(xsamplep.leak_g))))/2
+let stress = (stress + abs(v(pd)-v(xsamplep.leak_g0)) + abs(stress - abs(v(pd)-v(xsamplep.leak_g0))))/2
+let stress = (stress + abs(v(xsamplep.pd_b)-v(xsamplep.leak_g0)) + abs(stress - abs(v(xsamplep.pd_b)-v(xsamplep.leak_g0))))/2
+let stress = (stress + abs(v(xsamplep.pd_b)-v(vssa)) + abs(stress - abs(v(xsamplep.pd_b)-v(vssa))))/2
+let stress = (stress + abs(v(xsamplep.leak_g)-v(topp)) + abs(stress - abs(v(xsamplep.leak_g)-v(topp))))/2
+let stress = (stress + abs(v(xsamplep.leak_g)-v(xsamplep.leak_tm)) + abs(stress - abs(v(xsamplep.leak_g)-v(xsamplep.leak_tm))))/2
+let stress = (stress + abs(v(xsamplep.leak_g0)-v(xsamplep.leak_tm)) + abs(stress - abs(v(xsamplep.leak_g0)-v(xsamplep.leak_tm))))/2
+let stress = (stress + abs(v(xsamplep.leak_g0)-v(vcm)) + abs(stress - abs(v(xsamplep.leak_g0)-v(vcm))))/2
+let stress = (stress + abs(v(xsamplep.leak_g)-v(lsbp)) + abs(stress - abs(v(xsamplep.leak_g)-v(lsbp))))/2
+let stress = (stress + abs(v(xsamplep.leak_g)-v(xsamplep.leak_lm)) + abs(stress - abs(v(xsamplep.leak_g)-v(xsamplep.leak_lm))))/2
+let stress = (stress + abs(v(xsamplep.leak_g0)-v(xsamplep.leak_lm)) + abs(stress - abs(v(xsamplep.leak_g0)-v(xsamplep.leak_lm))))/2
+let stress = (stress + abs(v(xsamplep.sgnd_rc)-v(xsamplep.sgnd)) + abs(stress - abs(v(xsamplep.sgnd_rc)-v(xsamplep.sgnd))))/2
+let stress = (stress + abs(v(xsamplep.sgnd_rc)-v(vssa)) + abs(stress - abs(v(xsamplep.sgnd_rc)-v(vssa))))/2
+let stress = (stress + abs(v(xsamplep.sgnd_rc)-v(vdda)) + abs(stress - abs(v(xsamplep.sgnd_rc)-v(vdda))))/2
+let stress = (stress + abs(v(xsamplep.rgnd_rc)-v(xsamplep.rgnd)) + abs(stress - abs(v(xsamplep.rgnd_rc)-v(xsamplep.rgnd))))/2
+let stress = (stress + abs(v(xsamplep.rgnd_rc)-v(vssa)) + abs(stress - abs(v(xsamplep.rgnd_rc)-v(vssa))))/2
+let stress = (stress + abs(v(xsamplep.rgnd_rc)-v(vdda)) + abs(stress - abs(v(xsamplep.rgnd_rc)-v(vdda))))/2
+let stress = (stress + abs(v(xsamplep.sgnd)-v(xsamplep.sbot)) + abs(stress - abs(v(xsamplep.sgnd)-v(xsamplep.sbot))))/2
+let stress = (stress + abs(v(xsamplep.sgnd)-v(vssa)) + abs(stress - abs(v(xsamplep.sgnd)-v(vssa))))/2
+let stress = (stress + abs(v(xsamplep.sg)-v(vdda)) + abs(stress - abs(v(xsamplep.sg)-v(vdda))))/2
+let stress = (stress + abs(v(xsamplep.sg)-v(xsamplep.st)) + abs(stress - abs(v(xsamplep.sg)-v(xsamplep.st))))/2
+let stress = (stress + abs(v(xsamplep.sg)-v(xsamplep.vs)) + abs(stress - abs(v(xsamplep.sg)-v(xsamplep.vs))))/2
+let stress = (stress + abs(v(xsamplep.sg)-v(xsamplep.sbot)) + abs(stress - abs(v(xsamplep.sg)-v(xsamplep.sbot))))/2
+let stress = (stress + abs(v(xsamplep.sp)-v(xsamplep.sg)) + abs(stress - abs(v(xsamplep.sp)-v(xsamplep.sg))))/2
+let stress = (stress + abs(v(xsamplep.sp)-v(xsamplep.st)) + abs(stress - abs(v(xsamplep.sp)-v(xsamplep.st))))/2
+let stress = (stress + abs(v(xsamplep.son)-v(xsamplep.sp)) + abs(stress - abs(v(xsamplep.son)-v(xsamplep.sp))))/2
+let stress = (stress + abs(v(xsamplep.son)-v(xsamplep.sbot)) + abs(stress - abs(v(xsamplep.son)-v(xsamplep.sbot))))/2
+let stress = (stress + abs(v(vdda)-v(xsamplep.sx)) + abs(stress - abs(v(vdda)-v(xsamplep.sx))))/2
+let stress = (stress + abs(v(xsamplep.son_b)-v(xsamplep.sx)) + abs(stress - abs(v(xsamplep.son_b)-v(xsamplep.sx))))/2
+let stress = (stress + abs(v(xsamplep.son_b)-v(vssa)) + abs(stress - abs(v(xsamplep.son_b)-v(vssa))))/2
+let stress = (stress + abs(v(xsamplep.sg)-v(p16)) + abs(stress - abs(v(xsamplep.sg)-v(p16))))/2
+let stress = (stress + abs(v(xsamplep.sg)-v(p8)) + abs(stress - abs(v(xsamplep.sg)-v(p8))))/2
+let stress = (stress + abs(v(xsamplep.sg)-v(p4)) + abs(stress - abs(v(xsamplep.sg)-v(p4))))/2
+let stress = (stress + abs(v(xsamplep.sg)-v(p2)) + abs(stress - abs(v(xsamplep.sg)-v(p2))))/2
+let stress = (stress + abs(v(xsamplep.sg)-v(p1)) + abs(stress - abs(v(xsamplep.sg)-v(p1))))/2
+let stress = (stress + abs(v(xsamplep.rgnd)-v(xsamplep.tbot)) + abs(stress - abs(v(xsamplep.rgnd)-v(xsamplep.tbot))))/2
+let stress = (stress + abs(v(xsamplep.rgnd)-v(vssa)) + abs(stress - abs(v(xsamplep.rgnd)-v(vssa))))/2
+let stress = (stress + abs(v(xsamplep.tg)-v(vdda)) + abs(stress - abs(v(xsamplep.tg)-v(vdda))))/2
+let stress = (stress + abs(v(xsamplep.tg)-v(xsamplep.tt)) + abs(stress - abs(v(xsamplep.tg)-v(xsamplep.tt))))/2
+let stress = (stress + abs(v(xsamplep.tg)-v(vcm)) + abs(stress - abs(v(xsamplep.tg)-v(vcm))))/2
+let stress = (stress + abs(v(xsamplep.tg)-v(xsamplep.tbot)) + abs(stress - abs(v(xsamplep.tg)-v(xsamplep.tbot))))/2
+let stress = (stress + abs(v(xsamplep.tp)-v(xsamplep.tg)) + abs(stress - abs(v(xsamplep.tp)-v(xsamplep.tg))))/2
+let stress = (stress + abs(v(xsamplep.tp)-v(xsamplep.tt)) + abs(stress - abs(v(xsamplep.tp)-v(xsamplep.tt))))/2
+let stress = (stress + abs(v(xsamplep.ron)-v(xsamplep.tp)) + abs(stress - abs(v(xsamplep.ron)-v(xsamplep.tp))))/2
+let stress = (stress + abs(v(xsamplep.ron)-v(vdda)) + abs(stress - abs(v(xsamplep.ron)-v(vdda))))/2
+let stress = (stress + abs(v(xsamplep.ron)-v(xsamplep.tbot)) + abs(stress - abs(v(xsamplep.ron)-v(xsamplep.tbot))))/2
+let stress = (stress + abs(v(vdda)-v(xsamplep.tx)) + abs(stress - abs(v(vdda)-v(xsamplep.tx))))/2
+let stress = (stress + abs(v(xsamplep.ron_b)-v(xsamplep.tx)) + abs(stress - abs(v(xsamplep.ron_b)-v(xsamplep.tx))))/2
+let stress = (stress + abs(v(xsamplep.tg)-v(topp)) + abs(stress - abs(v(xsamplep.tg)-v(topp))))/2
+let stress = (stress + abs(v(xsamplep.rgnd)-v(xsamplep.lbot)) + abs(stress - abs(v(xsamplep.rgnd)-v(xsamplep.lbot))))/2
+let stress = (stress + abs(v(xsamplep.lg)-v(vdda)) + abs(stress - abs(v(xsamplep.lg)-v(vdda))))/2
+let stress = (stress + abs(v(xsamplep.lg)-v(xsamplep.lt)) + abs(stress - abs(v(xsamplep.lg)-v(xsamplep.lt))))/2
+let stress = (stress + abs(v(xsamplep.lg)-v(vcm)) + abs(stress - abs(v(xsamplep.lg)-v(vcm))))/2
+let stress = (stress + abs(v(xsamplep.lg)-v(xsamplep.lbot)) + abs(stress - abs(v(xsamplep.lg)-v(xsamplep.lbot))))/2
+let stress = (stress + abs(v(xsamplep.lp)-v(xsamplep.lg)) + abs(stress - abs(v(xsamplep.lp)-v(xsamplep.lg))))/2
+let stress = (stress + abs(v(xsamplep.lp)-v(xsamplep.lt)) + abs(stress - abs(v(xsamplep.lp)-v(xsamplep.lt))))/2
+let stress = (stress + abs(v(xsamplep.ron)-v(xsamplep.lp)) + abs(stress - abs(v(xsamplep.ron)-v(xsamplep.lp))))/2
+let stress = (stress + abs(v(xsamplep.ron)-v(xsamplep.lbot)) + abs(stress - abs(v(xsamplep.ron)-v(xsamplep.lbot))))/2
+let stress = (stress + abs(v(vdda)-v(xsamplep.lx)) + abs(stress - abs(v(vdda)-v(xsamplep.lx))))/2
+let stress = (stress + abs(v(xsamplep.ron_b)-v(xsamplep.lx)) + abs(stress - abs(v(xsamplep.ron_b)-v(xsamplep.lx))))/2
+let stress = (stress + abs(v(xsamplep.lg)-v(lsbp)) + abs(stress - abs(v(xsamplep.lg)-v(lsbp))))/2
+let stress = (stress + abs(v(pd)-v(xsamplen.pd_b)) + abs(stress - abs(v(pd)-v(xsamplen.pd_b))))/2
+let stress = (stress + abs(v(pd)-v(vssa)) + abs(stress - abs(v(pd)-v(vssa))))/2
+let stress = (stress + abs(v(pd)-v(vdda)) + abs(stress - abs(v(pd)-v(vdda))))/2
+let stress = (stress + abs(v(sample)-v(xsamplen.sample_b)) + abs(stress - abs(v(sample)-v(xsamplen.sample_b))))/2
+let stress = (stress + abs(v(sample)-v(vssa)) + abs(stress - abs(v(sample)-v(vssa))))/2
+let stress = (stress + abs(v(sample)-v(vdda)) + abs(stress - abs(v(sample)-v(vdda))))/2
+let stress = (stress + abs(v(xsamplen.sample_b)-v(xsamplen.sample_slow_r)) + abs(stress - abs(v(xsamplen.sample_b)-v(xsamplen.sample_slow_r))))/2
+let stress = (stress + abs(v(xsamplen.sample_b)-v(vdda)) + abs(stress - abs(v(xsamplen.sample_b)-v(vdda))))/2
+let stress = (stress + abs(v(xsamplen.sample_b)-v(xsamplen.sample_slow)) + abs(stress - abs(v(xsamplen.sample_b)-v(xsamplen.sample_slow))))/2
+let stress = (stress + abs(v(xsamplen.sample_b)-v(vssa)) + abs(stress - abs(v(xsamplen.sample_b)-v(vssa))))/2
+let stress = (stress + abs(v(xsamplen.sample_slow)-v(xsamplen.track_b)) + abs(stress - abs(v(xsamplen.sample_slow)-v(xsamplen.track_b))))/2
+let stress = (stress + abs(v(xsamplen.sample_slow)-v(vdda)) + abs(stress - abs(v(xsamplen.sample_slow)-v(vdda))))/2
+let stress = (stress + abs(v(xsamplen.pd_b)-v(xsamplen.track_b)) + abs(stress - abs(v(xsamplen.pd_b)-v(xsamplen.track_b))))/2
+let stress = (stress + abs(v(xsamplen.pd_b)-v(vdda)) + abs(stress - abs(v(xsamplen.pd_b)-v(vdda))))/2
+let stress = (stress + abs(v(xsamplen.sample_slow)-v(xsamplen.track_m)) + abs(stress - abs(v(xsamplen.sample_slow)-v(xsamplen.track_m))))/2
+let stress = (stress + abs(v(xsamplen.sample_slow)-v(vssa)) + abs(stress - abs(v(xsamplen.sample_slow)-v(vssa))))/2
+let stress = (stress + abs(v(xsamplen.pd_b)-v(xsamplen.track_m)) + abs(stress - abs(v(xsamplen.pd_b)-v(xsamplen.track_m))))/2
+let stress = (stress + abs(v(xsamplen.track_b)-v(xsamplen.son)) + abs(stress - abs(v(xsamplen.track_b)-v(xsamplen.son))))/2
+let stress = (stress + abs(v(xsamplen.track_b)-v(vssa)) + abs(stress - abs(v(xsamplen.track_b)-v(vssa))))/2
+let stress = (stress + abs(v(xsamplen.track_b)-v(vdda)) + abs(stress - abs(v(xsamplen.track_b)-v(vdda))))/2
+let stress = (stress + abs(v(xsamplen.son)-v(xsamplen.son_b)) + abs(stress - abs(v(xsamplen.son)-v(xsamplen.son_b))))/2
+let stress = (stress + abs(v(xsamplen.son)-v(vssa)) + abs(stress - abs(v(xsamplen.son)-v(vssa))))/2
+let stress = (stress + abs(v(xsamplen.son)-v(vdda)) + abs(stress - abs(v(xsamplen.son)-v(vdda))))/2
+let stress = (stress + abs(v(pd)-v(xsamplen.en_slow_r)) + abs(stress - abs(v(pd)-v(xsamplen.en_slow_r))))/2
+let stress = (stress + abs(v(pd)-v(xsamplen.en_slow)) + abs(stress - abs(v(pd)-v(xsamplen.en_slow))))/2
+let stress = (stress + abs(v(reset)-v(xsamplen.ron_b)) + abs(stress - abs(v(reset)-v(xsamplen.ron_b))))/2
+let stress = (stress + abs(v(reset)-v(vdda)) + abs(stress - abs(v(reset)-v(vdda))))/2
+let stress = (stress + abs(v(xsamplen.en_slow)-v(xsamplen.ron_b)) + abs(stress - abs(v(xsamplen.en_slow)-v(xsamplen.ron_b))))/2
+let stress = (stress + abs(v(xsamplen.en_slow)-v(vdda)) + abs(stress - abs(v(xsamplen.en_slow)-v(vdda))))/2
+let stress = (stress + abs(v(xsamplen.pd_b)-v(xsamplen.ron_b)) + abs(stress - abs(v(xsamplen.pd_b)-v(xsamplen.ron_b))))/2
+let stress = (stress + abs(v(reset)-v(xsamplen.ron_m1)) + abs(stress - abs(v(reset)-v(xsamplen.ron_m1))))/2
+let stress = (stress + abs(v(reset)-v(vssa)) + abs(stress - abs(v(reset)-v(vssa))))/2
+let stress = (stress + abs(v(xsamplen.en_slow)-v(xsamplen.ron_m2)) + abs(stress - abs(v(xsamplen.en_slow)-v(xsamplen.ron_m2))))/2
+let stress = (stress + abs(v(xsamplen.en_slow)-v(xsamplen.ron_m1)) + abs(stress - abs(v(xsamplen.en_slow)-v(xsamplen.ron_m1))))/2
+let stress = (stress + abs(v(xsamplen.pd_b)-v(xsamplen.ron_m2)) + abs(stress - abs(v(xsamplen.pd_b)-v(xsamplen.ron_m2))))/2
+let stress = (stress + abs(v(xsamplen.ron_b)-v(xsamplen.ron)) + abs(stress - abs(v(xsamplen.ron_b)-v(xsamplen.ron))))/2
+let stress = (stress + abs(v(xsamplen.ron_b)-v(vssa)) + abs(stress - abs(v(xsamplen.ron_b)-v(vssa))))/2
+let stress = (stress + abs(v(xsamplen.ron_b)-v(vdda)) + abs(stress - abs(v(xsamplen.ron_b)-v(vdda))))/2
+let stress = (stress + abs(v(xsamplen.pd_b)-v(xsamplen.leak_r)) + abs(stress - abs(v(xsamplen.pd_b)-v(xsamplen.leak_r))))/2
+let stress = (stress + abs(v(xsamplen.pd_b)-v(xsamplen.leak_g)) + abs(stress - abs(v(xsamplen.pd_b)-v(xsamplen.leak_g))))/2
+let stress = (stress + abs(v(xsamplen.pd_b)-v(vcm)) + abs(stress - abs(v(xsamplen.pd_b)-v(vcm))))/2
+let stress = (stress + abs(v(pd)-v(xsamplen.leak_g)) + abs(stress - abs(v(pd)-v(xsamplen.leak_g))))/2
+let stress = (stress + abs(v(pd)-v(xsamplen.leak_g0)) + abs(stress - abs(v(pd)-v(xsamplen.leak_g0))))/2
+let stress = (stress + abs(v(xsamplen.pd_b)-v(xsamplen.leak_g0)) + abs(stress - abs(v(xsamplen.pd_b)-v(xsamplen.leak_g0))))/2
+let stress = (stress + abs(v(xsamplen.pd_b)-v(vssa)) + abs(stress - abs(v(xsamplen.pd_b)-v(vssa))))/2
+let stress = (stress + abs(v(xsamplen.leak_g)-v(topn)) + abs(stress - abs(v(xsamplen.leak_g)-v(topn))))/2
+let stress = (stress + abs(v(xsamplen.leak_g)-v(xsamplen.leak_tm)) + abs(stress - abs(v(xsamplen.leak_g)-v(xsamplen.leak_tm))))/2
+let stress = (stress + abs(v(xsamplen.leak_g0)-v(xsamplen.leak_tm)) + abs(stress - abs(v(xsamplen.leak_g0)-v(xsamplen.leak_tm))))/2
+let stress = (stress + abs(v(xsamplen.leak_g0)-v(vcm)) + abs(stress - abs(v(xsamplen.leak_g0)-v(vcm))))/2
+let stress = (stress + abs(v(xsamplen.leak_g)-v(lsbn)) + abs(stress - abs(v(xsamplen.leak_g)-v(lsbn))))/2
+let stress = (stress + abs(v(xsamplen.leak_g)-v(xsamplen.leak_lm)) + abs(stress - abs(v(xsamplen.leak_g)-v(xsamplen.leak_lm))))/2
+let stress = (stress + abs(v(xsamplen.leak_g0)-v(xsamplen.leak_lm)) + abs(stress - abs(v(xsamplen.leak_g0)-v(xsamplen.leak_lm))))/2
+let stress = (stress + abs(v(xsamplen.sgnd_rc)-v(xsamplen.sgnd)) + abs(stress - abs(v(xsamplen.sgnd_rc)-v(xsamplen.sgnd))))/2
+let stress = (stress + abs(v(xsamplen.sgnd_rc)-v(vssa)) + abs(stress - abs(v(xsamplen.sgnd_rc)-v(vssa))))/2
+let stress = (stress + abs(v(xsamplen.sgnd_rc)-v(vdda)) + abs(stress - abs(v(xsamplen.sgnd_rc)-v(vdda))))/2
+let stress = (stress + abs(v(xsamplen.rgnd_rc)-v(xsamplen.rgnd)) + abs(stress - abs(v(xsamplen.rgnd_rc)-v(xsamplen.rgnd))))/2
+let stress = (stress + abs(v(xsamplen.rgnd_rc)-v(vssa)) + abs(stress - abs(v(xsamplen.rgnd_rc)-v(vssa))))/2
+let stress = (stress + abs(v(xsamplen.rgnd_rc)-v(vdda)) + abs(stress - abs(v(xsamplen.rgnd_rc)-v(vdda))))/2
+let stress = (stress + abs(v(xsamplen.sgnd)-v(xsamplen.sbot)) + abs(stress - abs(v(xsamplen.sgnd)-v(xsamplen.sbot))))/2
+let stress = (stress + abs(v(xsamplen.sgnd)-v(vssa)) + abs(stress - abs(v(xsamplen.sgnd)-v(vssa))))/2
+let stress = (stress + abs(v(xsamplen.sg)-v(vdda)) + abs(stress - abs(v(xsamplen.sg)-v(vdda))))/2
+let stress = (stress + abs(v(xsamplen.sg)-v(xsamplen.st)) + abs(stress - abs(v(xsamplen.sg)-v(xsamplen.st))))/2
+let stress = (stress + abs(v(xsamplen.sg)-v(xsamplen.vs)) + abs(stress - abs(v(xsamplen.sg)-v(xsamplen.vs))))/2
+let stress = (stress + abs(v(xsamplen.sg)-v(xsamplen.sbot)) + abs(stress - abs(v(xsamplen.sg)-v(xsamplen.sbot))))/2
+let stress = (stress + abs(v(xsamplen.sp)-v(xsamplen.sg)) + abs(stress - abs(v(xsamplen.sp)-v(xsamplen.sg))))/2
+let stress = (stress + abs(v(xsamplen.sp)-v(xsamplen.st)) + abs(stress - abs(v(xsamplen.sp)-v(xsamplen.st))))/2
+let stress = (stress + abs(v(xsamplen.son)-v(xsamplen.sp)) + abs(stress - abs(v(xsamplen.son)-v(xsamplen.sp))))/2
+let stress = (stress + abs(v(xsamplen.son)-v(xsamplen.sbot)) + abs(stress - abs(v(xsamplen.son)-v(xsamplen.sbot))))/2
+let stress = (stress + abs(v(vdda)-v(xsamplen.sx)) + abs(stress - abs(v(vdda)-v(xsamplen.sx))))/2
+let stress = (stress + abs(v(xsamplen.son_b)-v(xsamplen.sx)) + abs(stress - abs(v(xsamplen.son_b)-v(xsamplen.sx))))/2
+let stress = (stress + abs(v(xsamplen.son_b)-v(vssa)) + abs(stress - abs(v(xsamplen.son_b)-v(vssa))))/2
+let stress = (stress + abs(v(xsamplen.sg)-v(n16)) + abs(stress - abs(v(xsamplen.sg)-v(n16))))/2
+let stress = (stress + abs(v(xsamplen.sg)-v(n8)) + abs(stress - abs(v(xsamplen.sg)-v(n8))))/2
+let stress = (stress + abs(v(xsamplen.sg)-v(n4)) + abs(stress - abs(v(xsamplen.sg)-v(n4))))/2
+let stress = (stress + abs(v(xsamplen.sg)-v(n2)) + abs(stress - abs(v(xsamplen.sg)-v(n2))))/2
+let stress = (stress + abs(v(xsamplen.sg)-v(n1)) + abs(stress - abs(v(xsamplen.sg)-v(n1))))/2
+let stress = (stress + abs(v(xsamplen.rgnd)-v(xsamplen.tbot)) + abs(stress - abs(v(xsamplen.rgnd)-v(xsamplen.tbot))))/2
+let stress = (stress + abs(v(xsamplen.rgnd)-v(vssa)) + abs(stress - abs(v(xsamplen.rgnd)-v(vssa))))/2
+let stress = (stress + abs(v(xsamplen.tg)-v(vdda)) + abs(stress - abs(v(xsamplen.tg)-v(vdda))))/2
+let stress = (stress + abs(v(xsamplen.tg)-v(xsamplen.tt)) + abs(stress - abs(v(xsamplen.tg)-v(xsamplen.tt))))/2
+let stress = (stress + abs(v(xsamplen.tg)-v(vcm)) + abs(stress - abs(v(xsamplen.tg)-v(vcm))))/2
+let stress = (stress + abs(v(xsamplen.tg)-v(xsamplen.tbot)) + abs(stress - abs(v(xsamplen.tg)-v(xsamplen.tbot))))/2
+let stress = (stress + abs(v(xsamplen.tp)-v(xsamplen.tg)) + abs(stress - abs(v(xsamplen.tp)-v(xsamplen.tg))))/2
+let stress = (stress + abs(v(xsamplen.tp)-v(xsamplen.tt)) + abs(stress - abs(v(xsamplen.tp)-v(xsamplen.tt))))/2
+let stress = (stress + abs(v(xsamplen.ron)-v(xsamplen.tp)) + abs(stress - abs(v(xsamplen.ron)-v(xsamplen.tp))))/2
+let stress = (stress + abs(v(xsamplen.ron)-v(vdda)) + abs(stress - abs(v(xsamplen.ron)-v(vdda))))/2
+let stress = (stress + abs(v(xsamplen.ron)-v(xsamplen.tbot)) + abs(stress - abs(v(xsamplen.ron)-v(xsamplen.tbot))))/2
+let stress = (stress + abs(v(vdda)-v(xsamplen.tx)) + abs(stress - abs(v(vdda)-v(xsamplen.tx))))/2
+let stress = (stress + abs(v(xsamplen.ron_b)-v(xsamplen.tx)) + abs(stress - abs(v(xsamplen.ron_b)-v(xsamplen.tx))))/2
+let stress = (stress + abs(v(xsamplen.tg)-v(topn)) + abs(stress - abs(v(xsamplen.tg)-v(topn))))/2
+let stress = (stress + abs(v(xsamplen.rgnd)-v(xsamplen.lbot)) + abs(stress - abs(v(xsamplen.rgnd)-v(xsamplen.lbot))))/2
+let stress = (stress + abs(v(xsamplen.lg)-v(vdda)) + abs(stress - abs(v(xsamplen.lg)-v(vdda))))/2
+let stress = (stress + abs(v(xsamplen.lg)-v(xsamplen.lt)) + abs(stress - abs(v(xsamplen.lg)-v(xsamplen.lt))))/2
+let stress = (stress + abs(v(xsamplen.lg)-v(vcm)) + abs(stress - abs(v(xsamplen.lg)-v(vcm))))/2
+let stress = (stress + abs(v(xsamplen.lg)-v(xsamplen.lbot)) + abs(stress - abs(v(xsamplen.lg)-v(xsamplen.lbot))))/2
+let stress = (stress + abs(v(xsamplen.lp)-v(xsamplen.lg)) + abs(stress - abs(v(xsamplen.lp)-v(xsamplen.lg))))/2
+let stress = (stress + abs(v(xsamplen.lp)-v(xsamplen.lt)) + abs(stress - abs(v(xsamplen.lp)-v(xsamplen.lt))))/2
+let stress = (stress + abs(v(xsamplen.ron)-v(xsamplen.lp)) + abs(stress - abs(v(xsamplen.ron)-v(xsamplen.lp))))/2
+let stress = (stress + abs(v(xsamplen.ron)-v(xsamplen.lbot)) + abs(stress - abs(v(xsamplen.ron)-v(xsamplen.lbot))))/2
+let stress = (stress + abs(v(vdda)-v(xsamplen.lx)) + abs(stress - abs(v(vdda)-v(xsamplen.lx))))/2
+let stress = (stress + abs(v(xsamplen.ron_b)-v(xsamplen.lx)) + abs(stress - abs(v(xsamplen.ron_b)-v(xsamplen.lx))))/2
+let stress = (stress + abs(v(xsamplen.lg)-v(lsbn)) + abs(stress - abs(v(xsamplen.lg)-v(lsbn))))/2
+meas tran stress_v max stress from=90n to=10800n
 echo "stress_v = $&stress_v"
-let supply_v = vecmax(v(vdda))
-let stress_ratio = stress_v / supply_v
+let stress_ratio = stress_v / supply
 echo "stress_ratio = $&stress_ratio"
 .endc
+
 .end

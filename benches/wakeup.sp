@@ -1,7 +1,7 @@
 * SAR converter, conversions started 1 us and 300 ns after leaving power-down
 
 .param vd=0.3137 vcm_in=0.5
-.csparam reference={vref}
+.csparam reference={vref} differential={vd}
 
 * supplies, reference and clock
 vsupply vdda 0 pwl(0 0 20n {vdd})
@@ -24,25 +24,47 @@ vstart start 0 pwl(0 0 1210n 0 1210.1n {vdd} 4200n {vdd} 4200.1n 0 6450n 0 6450.
 
 .control
 set num_threads=1
-save code vdda vref xadc.vcm
+save code msb lsb valid vdda vref xadc.vcm xadc.topp xadc.topn
 tran 2n 9800n uic
 
-meas tran code_a1 find v(code) at=2500n
-meas tran code_a3 find v(code) at=4500n
-meas tran code_b1 find v(code) at=7750n
-meas tran code_b3 find v(code) at=9750n
-let a1 = floor(code_a1 + 0.5)
-let a3 = floor(code_a3 + 0.5)
-let b1 = floor(code_b1 + 0.5)
-let b3 = floor(code_b3 + 0.5)
-echo "code_1us = $&a1"
-echo "code_1us_settled = $&a3"
-echo "code_300ns = $&b1"
-echo "code_300ns_settled = $&b3"
-let error_1us = abs(a1 - a3)
-let error_300ns = abs(b1 - b3)
-echo "error_lsb = $&error_1us"
-echo "error_300ns_lsb = $&error_300ns"
+* Each conversion k begins at a clock edge t0 and gives its code 1 us later. Its
+* residue is read after the first decision and just before the last one, the cycle-15
+* rising edge. The post script takes the top-node step of one output LSB from the two
+* residues of the same conversion, so it is measured in this run.
+let starts = vector(4)
+let starts[0] = 1250.5e-9
+let starts[1] = 3250.5e-9
+let starts[2] = 6500.5e-9
+let starts[3] = 8500.5e-9
+let residue = v(xadc.topp) - v(xadc.topn)
+let k = 0
+foreach name 1us 1us_settled 300ns 300ns_settled
+  let t0 = starts[k]
+  let t_first = t0 + 373.5e-9
+  let t_last = t0 + 936e-9
+  let t_valid = t0 + 990e-9
+  let t_valid_end = t0 + 1060e-9
+  let t_read = t0 + 1250e-9
+  meas tran code_k find v(code) at=$&t_read
+  meas tran msb_k find v(msb) at=$&t_read
+  meas tran lsb_k find v(lsb) at=$&t_read
+  meas tran valid_peak max v(valid) from=$&t_valid to=$&t_valid_end
+  meas tran first_k find residue at=$&t_first
+  meas tran last_k find residue at=$&t_last
+  let code_round = floor(code_k + 0.5)
+  let msb_round = floor(msb_k + 0.5)
+  let lsb_round = floor(lsb_k + 0.5)
+  let valid_k = valid_peak gt 0.5
+  echo "code_$name = $&code_round"
+  echo "msb_$name = $&msb_round"
+  echo "lsb_$name = $&lsb_round"
+  echo "valid_$name = $&valid_k"
+  echo "residue_first_$name = $&first_k"
+  echo "residue_last_$name = $&last_k"
+  let k = k + 1
+end
+echo "vd_v = $&differential"
+echo "vref_v = $&reference"
 
 * VCM at the first sampling instant of each burst, against its nominal 0.6 VREF
 * and against a settled conversion

@@ -3,47 +3,80 @@
 .subckt sampler vin b16 b8 b4 b2 b1 top lsb vcm sample reset pd vdda vssa
 
 * input buffers
-xm_pdi_n pdb pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ small, leaks in pd
-xm_pdi_p pdb pd vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ drives two gates only
-xm_pdb_n pdt pdb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ small, leaks in pd
-xm_pdb_p pdt pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ drives two gates only
-xm_smi_n sampleb sample vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ drives one NOR input
-xm_smi_p sampleb sample vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ drives one NOR input
-xm_rsi_n resetb reset vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ drives one NAND input
-xm_rsi_p resetb reset vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ drives one NAND input
+xm_pd_inv_n pd_b pd vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ opens the reset switches at once on pd
+xm_pd_inv_p pd_b pd vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ drives six gates, small because it leaks in pd
+xm_sample_inv_n sample_b sample vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ drives the delay stage
+xm_sample_inv_p sample_b sample vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ drives the delay stage
 
-* track enable, sample and not pd
-xm_son_p1 son_m sampleb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ series pair, twice the inverter pull-up
-xm_son_p2 son pdt son_m vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ series pair, twice the inverter pull-up
-xm_son_n1 son sampleb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ minimum useful pull-down
-xm_son_n2 son pdt vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ minimum useful pull-down
-xm_soff_n soff son vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ drives the boost pull-downs
-xm_soff_p soff son vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ drives the boost pull-downs
+* Tracking starts about 3 ns after sample rises, and stops as soon as it falls. A conversion
+* from idle raises reset and sample on the same edge, and the plates must not leave VREF
+* before the reset switches hold the top and LSB nodes again.
+xm_sample_slow_p sample_slow_r sample_b vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ charges the delay through the resistor
+xr_sample_slow sample_slow_r sample_slow vssa rppd w=0.5u l=77u b=0 $ 40 kohm, with 100 fF about 3 ns
+xm_sample_slow_n sample_slow sample_b vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ fast fall, tracking stops at once
+xc_sample_slow sample_slow vssa cap_cmim w=8u l=8u $ about 100 fF
 
-* reset enable, reset or pd
-xm_ron_n1 ron_m resetb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ series pair
-xm_ron_n2 ron pdb ron_m vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ series pair
-xm_ron_p1 ron resetb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ light load
-xm_ron_p2 ron pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ light load
-xm_roff_n roff ron vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ drives both reset boosts
-xm_roff_p roff ron vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ drives both reset boosts
+* track enable, sample late and not pd
+xm_track_p1 track_b sample_slow vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ light load
+xm_track_p2 track_b pd_b vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ light load
+xm_track_n1 track_m sample_slow vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ series pair
+xm_track_n2 track_b pd_b track_m vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ series pair
+xm_son_n son track_b vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ drives the pass control and the delay
+xm_son_p son track_b vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ drives the pass control and the delay
+xm_son_b_n son_b son vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ drives the 3u discharge device
+xm_son_b_p son_b son vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ drives the 3u discharge device
 
-* reset boost ground, reset low or pd
-* In pd the bottom plates stay grounded while the pass devices are on, so the reset gates settle at
-* VDDA rather than vcm + VDDA. The weak pull-down lets each boost lift its gate before its bottom
-* plate is let go, because a floating bottom plate is dragged below VSS by the gate charge.
-xm_rtr_p1 rtr_m resetb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ series pair
-xm_rtr_p2 rtrack pdt rtr_m vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ series pair
-xm_rtr_n1 rtrack resetb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ light load
-xm_rtr_n2 rtrack pdt vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ light load
-xm_rgnd_n rgnd rtrack vssa vssa sg13_lv_nmos w=0.15u l=2u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u $ weak, delays the release by about 2 ns
-xm_rgnd_p rgnd rtrack vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ fast grounding
+* Reset enable, reset and a late copy of not pd. In pd the reset switches are open, as while
+* reset is low, so their boost capacitors stay charged. The plates fall to VSS within a few ns
+* of pd and drag a top node up to 1 V below VCM, which a closed switch, boosted or not, would
+* see across its gate. On enable the switches close only about 10 ns later, once the parked
+* plates have lifted the top nodes above VCM again.
+xm_en_slow_p en_slow_r pd vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ charges the delay through the resistor
+xr_en_slow en_slow_r en_slow vssa rppd w=0.5u l=154u b=0 $ 80 kohm, with 150 fF about 12 ns
+xm_en_slow_n en_slow pd vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ fast fall, pd opens the switches at once
+xc_en_slow en_slow vssa cap_cmim w=10u l=10u $ about 150 fF
+* The late enable cannot fall at once on pd, so pd_b opens the switches, because the logic
+* raises reset on the same edge.
+xm_ron_p1 ron_b reset vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ light load
+xm_ron_p2 ron_b en_slow vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ light load
+xm_ron_p3 ron_b pd_b vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ light load
+xm_ron_n1 ron_m1 reset vssa vssa sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u $ stack of 3
+xm_ron_n2 ron_m2 en_slow ron_m1 vssa sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u $ stack of 3
+xm_ron_n3 ron_b pd_b ron_m2 vssa sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u $ stack of 3
+xm_ron_inv_n ron ron_b vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ drives both pass controls and the delay
+xm_ron_inv_p ron ron_b vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ drives both pass controls and the delay
 
-* sampler boost ground, sample low
-* Both edges are slow here. The plate is released after the gate has risen and grounded after the
-* gate has fallen, so the input device never sees the full boost across its gate.
-xm_sgnd_n sgnd son vssa vssa sg13_lv_nmos w=0.15u l=2u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u $ weak, delays the release by about 2 ns
-xm_sgnd_p sgnd son vdda vdda sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u $ slow too, the gate must fall before the plate
+* Power-down leakers
+* In pd a small switch from each node to vcm takes the top and LSB nodes down to VSS with vcm, so
+* that they do not float and carry no charge into the next enable. Left floating, a top node
+* whose plates were at VSS when pd came would be lifted to VCM + VREF by the parked plates on
+* enable. Each leaker is a stack of two. Outside pd the upper gate rests at vcm, which keeps it
+* within VDDA of a top node kicked above VDDA by the parked plates, and the lower gate at VSS,
+* which keeps the stack off while a top node swings below VCM in a conversion. In pd both gates
+* rise over about 50 ns, so that a top node dragged below VSS by the falling plates follows.
+xm_leak_up leak_r pd_b vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ charges the ramp through the resistor in pd
+xr_leak leak_r leak_g vssa rppd w=0.5u l=154u b=0 $ 80 kohm
+xc_leak leak_g vssa cap_cmim w=20u l=20u $ about 600 fF, 50 ns
+xm_leak_rest leak_g pd_b vcm vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ holds the upper gate at vcm outside pd, small because it leaks in pd
+xm_leak_pass_n leak_g pd leak_g0 vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ the lower gate follows the ramp in pd
+xm_leak_pass_p leak_g pd_b leak_g0 vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ up to VDDA, so the leakers are strong at ss_cold
+xm_leak_off leak_g0 pd_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ holds the lower gate at VSS outside pd
+xm_leak_top1 top leak_g leak_tm vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ the top node follows a 20 mV/ns ramp
+xm_leak_top2 leak_tm leak_g0 vcm vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ off outside pd
+xm_leak_lsb1 lsb leak_g leak_lm vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ about 0.3 fF on the LSB node
+xm_leak_lsb2 leak_lm leak_g0 vcm vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ off outside pd
+
+* Boost grounds, each the inverse of its enable 1 to 2 ns late on both edges. Each bottom
+* plate is let go only after its gate has risen and grounded only after its gate has
+* fallen, so no gate stands more than VDDA above its bottom plate.
+xr_sgnd son sgnd_rc vssa rppd w=0.5u l=38.5u b=0 $ 20 kohm
+xc_sgnd sgnd_rc vssa cap_cmim w=8u l=8u $ about 100 fF, 2 ns
+xm_sgnd_n sgnd sgnd_rc vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ holds the ground device's gate firmly
+xm_sgnd_p sgnd sgnd_rc vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ holds the ground device's gate firmly
+xr_rgnd ron rgnd_rc vssa rppd w=0.5u l=19.2u b=0 $ 10 kohm
+xc_rgnd rgnd_rc vssa cap_cmim w=8u l=8u $ about 100 fF, 1 ns, so the parked plates kick the top nodes little
+xm_rgnd_n rgnd rgnd_rc vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ holds both ground devices' gates firmly
+xm_rgnd_p rgnd rgnd_rc vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ holds both ground devices' gates firmly
 
 * input resistor
 * The series resistor sets the tracking time constant near 15 ns. It limits the current the plates
@@ -61,7 +94,7 @@ xm_sb_pup sp son vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps
 xm_sb_pdn sp son sbot vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ starts the pass device
 xm_sb_keep sp sg sbot vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ holds the pass gate at vs
 xm_sb_off1 sg vdda sx vssa sg13_lv_nmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u $ cascode, keeps the lower device under VDDA, wide to cut in 0.5 ns
-xm_sb_off2 sx soff vssa vssa sg13_lv_nmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u $ fast gate discharge
+xm_sb_off2 sx son_b vssa vssa sg13_lv_nmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u $ fast gate discharge
 
 * bottom-plate switches, one 1 um device a unit
 xm_s16_0 b16 sg vs vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ unit switch, 1.5 kohm at ss_cold against 15 ns
@@ -101,30 +134,32 @@ cw_sg sg vssa 20f
 
 * top reset boost
 xc_tb tt tbot cap_cmim w=14u l=14u $ 0.3 pF, about 10x the switch gate
-xm_tb_bot tbot rgnd vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ holds the bottom plate while the gate charges
+xm_tb_bot tbot rgnd vssa vssa sg13_lv_nmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u $ holds the bottom plate near VSS while the gate charges
 xm_tb_chg vdda tg tt tt sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ recharge
 xm_tb_in vcm tg tbot vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ lifts the bottom plate to vcm
 xm_tb_pass tg tp tt tt sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ about 25 fF of gate
 xm_tb_pup tp ron vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ pass device off
 xm_tb_pdn tp ron tbot vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ starts the pass device
 xm_tb_keep tp tg tbot vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ holds the pass gate at vcm
+xc_tb_pass tp vssa cap_cmim w=3u l=3u $ about 14 fF, damps the kick from the pass controls' edges
 xm_tb_off1 tg vdda tx vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ cascode
-xm_tb_off2 tx roff vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ gate discharge
+xm_tb_off2 tx ron_b vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ gate discharge
 
 * top reset switch, two fingers around one drain
 xm_rt top tg vcm vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=1.8p ad=0.9p ps=7.2u pd=3.6u $ 1 ns on the top node, about 4 fF on it
 
 * LSB reset boost
 xc_lb lt lbot cap_cmim w=12u l=12u $ 0.22 pF, about 10x the switch gate
-xm_lb_bot lbot rgnd vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ holds the bottom plate while the gate charges
+xm_lb_bot lbot rgnd vssa vssa sg13_lv_nmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u $ holds the bottom plate near VSS while the gate charges
 xm_lb_chg vdda lg lt lt sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ recharge
 xm_lb_in vcm lg lbot vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ lifts the bottom plate to vcm
 xm_lb_pass lg lp lt lt sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ about 15 fF of gate
 xm_lb_pup lp ron vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ pass device off
 xm_lb_pdn lp ron lbot vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ starts the pass device
 xm_lb_keep lp lg lbot vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ holds the pass gate at vcm
+xc_lb_pass lp vssa cap_cmim w=3u l=3u $ about 14 fF, damps the kick from the pass controls' edges
 xm_lb_off1 lg vdda lx vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ cascode
-xm_lb_off2 lx roff vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ gate discharge
+xm_lb_off2 lx ron_b vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ gate discharge
 * Trim the LSB boost to about 0.91 of VCM + VDDA. Parking the plates kicks VCM up at the
 * moment reset rises, the gate follows VCM at once and the 9.6 pF LSB node lags behind, so a
 * full boost put up to 6% more than VDDA across this switch.

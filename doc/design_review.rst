@@ -43,13 +43,13 @@ Findings of the first review
    * - R6
      - The drawn cdac had no check as a drawn block.
      - minor
-     - The cdac gets a configuration of kind analog once it is drawn.
-     - Open: the cdac is not drawn yet (``layout`` in the pending list).
+     - ``signoff/cdac.toml`` is a configuration of kind analog for the cdac drawn by ``layout/cdac.py``, with DRC, LVS, extraction and the locked row on p.
+     - ``signoff run signoff/cdac.toml`` in CI. DRC finds no error and LVS matches (190 capacitors, 88 shorted dummies dropped). signoff does not judge the locked row itself, because the row has no written reason for a testbench that does not use the supply, and the cdac has none. The project row ``lsb_parasitic_judged`` holds the same figure to the same limit, and the locked row stays in ``signoff/pending`` with that reason.
    * - R7
      - K ignored the coupling between the LSB node and the top node.
      - serious
-     - K = 64·(1 + c)/(64 + c + p) is written by ``rtl/sar_k_gen.py`` from the cdac netlist's capacitances into ``rtl/sar_k_pkg.sv``.
-     - ``tests/test_k_gen.py`` on a small netlist with p = 0.5 and c = 0.02. On the schematic estimates the generator gives p = 0.264, c = 0.005 and K = 1.000744 (K_FIXED = 1025). Extracted values wait for the layout.
+     - K is measured by simulation on the core (R12), so coupling, parasitics and the samplers' loads all count. The drawn array keeps the LSB node on TopMetal1 over its own block, beside dummies, so c stays small.
+     - The cdac testbench prints c_units on the extracted array (project row ``lsb_coupling``, within ±0.01 unit). The k testbench and the row ``k_match`` hold the logic's K to the measured one.
    * - R8
      - One track signal could not give the sampling sequence.
      - minor
@@ -80,6 +80,92 @@ Cases of the second review
      - Boosted switches saw up to 2.3 V when tracking began, because the plates were left at the last conversion's pattern.
      - Held for the plan. Fixed by parking the plates at VREF before tracking (see below) and by trimming the LSB reset boost. In the CI run the largest gate-to-channel voltage of the sampling and reset switches is 0.989 VDDA (ss_cold). The sampler testbench's wider measure over every terminal pair of its devices, off devices included, still finds up to 1.36 VDDA inside the boost circuits, and that row is open.
      - The convert testbench prints ``stress_v`` and ``stress_ratio`` (largest gate-to-terminal voltage of the sampling and reset switches over VDDA), and the sampler testbench prints its own ``stress_v`` over every device of one side.
+
+Findings of the review of the first cut
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The first conversion after enable or a long idle sampled a moving input through a top reset switch whose boost had not been charged.
+     - serious
+     - The logic releases reset for the high phase of cycle 0 of every conversion that starts from idle, and for one high phase in every 16 cycles while the macro idles, so the boosts recharge with the plates parked and still. The sampler's reset switches now stay open in power-down, so their boosts keep their charge, and small stacked leakers take the top and LSB nodes down with VCM instead.
+     - The wake_tone testbench and its row ``wake_tone`` (conversions 0 and 2 of a burst from enable and of a burst after an enabled idle, on a −0.5 dBFS tone at fs/2). The sampler testbench prints the reset gates' boost after a long idle and after enable.
+   * - R11
+     - The convert and wake-up figures passed a converter that does not convert.
+     - serious
+     - The convert post-processing fails unless all eight conversions gave a valid strobe, the codes rise with the input and the endpoint gain lies within 10% of 496 codes per volt. The wake-up figures are resolved to a tenth of an LSB from the top-node residue before the last decision, and each wake-up code must lie within 20 codes of the designed transfer.
+     - ``tests/test_linearity.py`` and ``tests/test_residue.py`` (constant codes, zero and doubled gain, falling codes, a missing strobe). A convert run with the comparator's decision tied high, run outside CI, ended with "the codes do not rise with the input" (every code 0).
+   * - R12
+     - K and p read off the cdac netlist would be wrong on the extracted array.
+     - serious
+     - p and c are measured by the cdac testbench on the extracted array, sorting each node's capacitance by its far node. K is measured by the k testbench on the core (extracted cdac with both samplers) at every corner, and ``rtl/sar_k_pkg.sv`` is generated from its result at tt. The netlist reading is gone.
+     - Rows ``lsb_parasitic_judged`` and ``lsb_coupling`` in ``signoff/cdac.toml``, and ``k_match`` (within 0.002) in ``signoff/adc.toml``. On the extracted array K is about 1.010, not the 1.0007 the schematic estimates gave, because the LSB node's metal over its own plates adds about 1.3% to every LSB-array unit.
+   * - R13
+     - Comparator noise rises at the hot corner.
+     - minor
+     - The integration capacitors on the input pair's drains grew from about 38 fF to about 75 fF.
+     - The comparator_noise testbench (σ = √(S/2T), an estimate from .noise) and its row ``comparator_noise`` (0.5 mV) at every corner.
+   * - R14
+     - No testbench measured stress at mode changes.
+     - minor
+     - The sampler's reset switches open in power-down, and on enable they close only about 10 ns after the parked plates have lifted the top nodes again.
+     - The stress_modes testbench and its row ``mode_stress``: enable falls just after a full-scale conversion, in the middle of one and from idle.
+   * - R15
+     - The fast VCM leg stayed on while rst_n was low, and its count was not qualified by the synchronised release.
+     - minor
+     - The fast leg counts its 500 ns only while the logic runs (after the synchronised release) and is off in reset.
+     - The logic's self-checking testbench is not built yet (``logic`` in ``signoff/pending``).
+   * - R16
+     - The datasheet must state the input's load, the energy of a conversion from idle and the power-down input leakage.
+     - minor
+     - Open, with the datasheet.
+     - ``datasheet`` in ``signoff/pending``.
+
+Findings of the review of the plan for the drawn cdac and the model
+-------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - Drawing the cdac disarms the bridge fault.
+     - serious
+     - The double bridge is now a patch to ``layout/cdac.py`` with ``build = "make gds"``, aimed at ``k_match``. The circuit fault is a slip in ``dac_driver``, which stays schematic: the drivers of the two smallest P-side LSB plates take each other's bit, aimed at the new row ``driver_levels``.
+     - The faults check of ``signoff run signoff/adc.toml``.
+   * - R18
+     - The model would take p and c from the cdac alone.
+     - serious
+     - Open, with the model.
+     - ``model`` in ``signoff/pending``.
+   * - R19
+     - A clocked comparator has no operating point for .noise.
+     - minor
+     - The comparator_noise testbench freezes the integration phase (tail on, drains held at their mid-integration level, latch off), takes the white input-referred density S from .noise with KLU off and the integration time T from the same corner's transient.
+     - Row ``comparator_noise``.
+   * - R20
+     - The moving-input wake-up case could neither see idle nor resolve 1 LSB.
+     - serious
+     - The wake_tone testbench runs one burst from enable and one after an enabled idle, on a tone at exactly fs/2 with its zero crossings on the sampling instants, and compares conversions 0 and 2 resolved from the top-node residue.
+     - Row ``wake_tone``.
+   * - R21
+     - CI would take about 40 minutes.
+     - minor
+     - No run over 10 minutes on one core: the convert testbench starts its conversions 500 ns earlier and reads each code sooner (8.78 µs instead of 9.6 µs). Faults aim at short testbenches (dac_driver, k), and the crossing cases are project rows on short block testbenches (``vcm_level``), never new corners.
+     - The testbench times of the CI run, in the README.
 
 Changes to the plan
 -------------------

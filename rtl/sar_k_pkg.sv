@@ -2,6 +2,6 @@
 // run: signoff sim signoff/adc.toml k --corner tt on the extracted cdac drawn by layout/cdac.py
 `timescale 1ns / 1ps
 package sar_k_pkg;
-  // measured K: side P 1.010636, side N 1.010517
+  // measured K: side P 1.010522, side N 1.010403
   localparam logic [11:0] K_FIXED = 12'd1035;
 endpackage

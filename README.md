@@ -1,6 +1,6 @@
 # liven-bridge: 10-bit 1 MS/s SAR ADC macro for IHP SG13G2
 
-liven-bridge is a fully differential charge-redistribution SAR ADC hard macro for the IHP SG13G2 process. It converts at 1 MS/s from a 16 MHz clock with a 1.0 V reference and an input range of ±1.0 V differential around 0.5 V. Each side has a split capacitor DAC whose bridge is a single unit cap_cmim capacitor with no terminating unit, so the LSB array falls a little short of one MSB step. The converter makes 11 decisions (5 in the MSB array, 6 in the LSB array) and the logic weights the LSB bits by a constant K taken from the array's capacitances before it rounds to 10 bits. The macro wakes for short bursts and draws almost nothing in power-down.
+liven-bridge is a fully differential charge-redistribution SAR ADC hard macro for the IHP SG13G2 process. It converts at 1 MS/s from a 16 MHz clock with a 1.0 V reference and an input range of ±1.0 V differential around 0.5 V. Each side has a split capacitor DAC whose bridge is a single unit cap_cmim capacitor with no terminating unit, so the LSB array falls a little short of one MSB step. The converter makes 11 decisions (5 in the MSB array, 6 in the LSB array) and the logic weights the LSB bits by a constant K, measured on the extracted array with its samplers, before it rounds to 10 bits. The macro wakes for short bursts and draws almost nothing in power-down.
 
 ```
  VINP ─▶ sampler P ─▶ MSB plates P ──┐                ┌── dac_driver ◀── dac[10:0], sample, park, pd
@@ -12,47 +12,53 @@ liven-bridge is a fully differential charge-redistribution SAR ADC hard macro fo
 
 ## Results
 
-All figures below come from one CI run: `.ci/run` on a fresh clone of commit 7b4575d with a copy of the shared documents beside it, which ends in `signoff run signoff/adc.toml`. They are transistor-level simulations of the schematic with estimated wire loads and the logic in the loop through d_cosim. Nothing is drawn or extracted yet, and the real-number model is not built, so no figure comes from a layout or from the model. The worst corner is named where the row runs at all three corners (tt 1.2 V 27 °C, ss_cold 1.08 V −40 °C, ff_hot 1.32 V 125 °C).
+All figures below come from one CI run: «RUN». They are transistor-level simulations with the logic in the loop through d_cosim. The cdac is drawn by `layout/cdac.py` and every converter figure simulates its extracted netlist (capacitance only); the other blocks are schematics with junction areas and estimated wire loads. The real-number model is not built yet, so no figure comes from a model. The worst corner is named where a row runs at all three corners (tt 1.2 V 27 °C, ss_cold 1.08 V −40 °C, ff_hot 1.32 V 125 °C).
 
-| row | limit | result | worst at | status |
+«TABLE»
+
+The gain error is «GAIN» against a full scale of ±VREF, as designed, and the offset is «OFFSET». The comparator's offset over ten mismatch draws at tt is reported and not bound: «OFFSET3S» mV (3σ), above the project's own 10 mV stretch target. The crossings of the specification's ranges were run outside CI (`make crossings`) and are recorded in `doc/crossings.md`. Everything still open is listed in `signoff/pending`.
+
+## Timing
+
+One conversion takes 16 clock cycles. A conversion begins at the rising edge at which `start` is seen high, and with `start` held high the next one begins at once.
+
+| edge | reset | park | sample | what happens |
 |---|---|---|---|---|
-| eight DC conversions at tt, error after endpoint fit | ±2 LSB | 0.513 LSB | tt | met |
-| the same at every corner | ±2 LSB | 0.906 LSB | ss_cold | met |
-| the same over five mismatch draws at tt | ±2 LSB | 0.665 LSB | draw 1 | met |
-| conversion started 1 µs after enable, against a settled one | 1 LSB | 0 LSB | all | met |
-| conversion started 300 ns after enable (stretch) | 1 LSB | 0 LSB | all | met |
-| power-down current, VDDA plus VREF | 2 µA | 0.992 µA | ff_hot | met |
-| power at 1 MS/s, VDDA plus VREF, tt | 80 µW | 40.5 µW | tt | met |
-| VCM error at the first sampling instant after enable | 10 mV | 2.31 mV | ss_cold | met |
-| gate-to-channel voltage of the sampling and reset switches, over VDDA | 1 | 0.989 | ss_cold | met |
-| any terminal pair of the sampler's devices, over VDDA | 1 | 1.356 | ss_cold | open |
-| comparator decision time, 0.5 mV at VCM − 10 mV | 10 ns | 1.86 ns | ss_cold | met |
-| comparator wrong decisions, 0.5 mV to 300 mV | 0 | 0 | all | met |
-| 16-unit plate settling time constant | 3.4 ns | 2.27 ns | ss_cold | met |
-| VCM divider current, fast leg off | 3 µA | 2.75 µA | ff_hot | met |
-| DNL, SNDR, model agreement | see specification | not measured | | open, model not built |
-| logic testbench, reset test, OpenROAD flow | see specification | not measured | | open, not built |
+| cycle 0 rising | low (from idle) or high (in a run) | high | low | plates parked at VREF; from idle, the reset boosts recharge while the top and LSB nodes hold their charge |
+| cycle 0 falling | high | low | high | tracking starts (187.5 ns), top and LSB nodes held at VCM |
+| cycle 3 falling | low | low | high | sampling instant: top and LSB nodes released |
+| cycle 4 rising | low | low | low | samplers open, MSB plates take the starting pattern about 2 ns later |
+| cycle 4 falling | low | low | low | LSB array leaves its middle setting, comparator clock enabled |
+| cycles 5 to 15 rising | low | low | low | decisions 1 to 11, the DAC follows on each falling edge |
+| cycle 15 falling | low | low | low | LSB array back to its middle setting |
+| next rising | | | | code and raw registered, `valid` high for one cycle |
 
-The gain error is −3.04% (−3.14% at ss_cold) against a full scale of ±VREF, as designed, and the offset is within 0.5 LSB at the three corners. The planted fault (a bridge of two unit capacitors) fails the tt conversion row, as it must. Everything still open is listed in `signoff/pending`.
+While the macro is enabled and idle, `park` and `reset` stay high, except that `reset` falls for the high phase of one cycle in every 16 so that the reset boosts stay charged. `vcm_fast` is high for the first 500 ns (8 cycles) after the synchronised release of reset and while a conversion that starts from idle tracks. `pd` follows `enable` with no clock. In power-down the reset switches are open with their boosts charged, small leakers in the sampler take the top and LSB nodes down with VCM, and the switches close about 10 ns after enable.
 
 ## Running it
 
-The EDA tools (ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang) and the sign-off command are expected on the path, with the PDK in `$PDK_ROOT`. Python needs numpy, scipy and pytest.
+The EDA tools (ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, KLayout, Magic and netgen) and the sign-off command are expected on the path, with the PDK in `$PDK_ROOT` and a Python with KLayout's module in `$PYTHON_EXE`. Python needs numpy, scipy and pytest.
 
 | command | what it does |
 |---|---|
-| `make setup convert` | installs the Python packages, builds the logic and converts the eight points at typical (`signoff sim signoff/adc.toml convert --corner tt`) |
-| `make test` | builds the logic from source, runs the pytest suite, then `signoff run signoff/adc.toml` whole |
+| `make setup convert` | installs the Python packages, builds the logic and the cdac layout, and converts the eight points at typical (`signoff sim signoff/adc.toml convert --corner tt`) |
+| `make gds` | draws the cdac into build/gds/cdac.gds |
+| `make rules` | the project's own check of LU.b and the wide-metal spacing rules on that GDS |
+| `make kpackage` | measures K on the core at tt and writes rtl/sar_k_pkg.sv from it |
+| `make crossings` | block testbenches at the crossing corners, outside CI, into doc/crossings.md |
+| `make test` | builds the logic and the layout, runs the rule check and the pytest suite, then `signoff run` on signoff/cdac.toml and signoff/adc.toml |
 
-`make test` is what CI runs (`.ci/run`, which also installs the packages). It needs `signoff`, the project's sign-off tool, which runs every bench at every corner and holds each figure to the specification's limits. Only its last line `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that everything failing is listed in `signoff/pending`, each with its reason and best figure.
+`make test` is what CI runs (`.ci/run`, which also installs the packages). It needs `signoff`, the project's sign-off tool, which runs every testbench at every corner and holds each figure to the specification's limits. Only its last line `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that everything failing is listed in `signoff/pending`, each with its reason and best figure.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: cdac (generated by cdac_gen.py), sampler, comparator, dac_driver, vcm_source, and adc_core, which only connects them |
-| rtl/ | sar_logic.sv, and sar_k_pkg.sv generated by sar_k_gen.py from the cdac netlist |
+| layout/ | cdac.py, which draws the array, rules.py (LU.b and wide-metal spacing) and picture.py, which renders doc/cdac_layout.png |
+| rtl/ | sar_logic.sv, and sar_k_pkg.sv generated by sar_k_gen.py from the k testbench's result at tt |
 | benches/ | ngspice testbenches and their post-processing |
-| measure/ | measurement code (endpoint fit) with its tests in tests/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and failure log |
+| measure/ | measurement code (endpoint fit, residue, K) with its tests in tests/ |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| crossings/ | the crossing corners and the report script, outside CI |
+| doc/ | design review, failure log, crossings and the layout picture |

@@ -1,12 +1,18 @@
 # Design failures
 
-Each entry gives the symptom, its cause and the fix. Block figures come from the block's own testbench in benches/, run with `signoff sim` on a scratch configuration while the block was designed, at tt unless a corner is named. Converter figures come from the convert testbench run with `signoff sim signoff/adc.toml convert` at the corner named.
+Each entry gives the symptom, its cause and the fix. Block figures come from the block's own testbench in benches/, run with `signoff sim` (on a scratch configuration for the first cut) at tt unless a corner is named. Converter figures come from the convert testbench run with `signoff sim signoff/adc.toml convert` at the corner named.
 
 ## Comparator
 
 **Small decisions repeated the previous one.** With a NAND SR latch on the latch nodes, every ±0.5 mV decision came out equal to the one before. The NAND gates loaded the two latch nodes differently depending on their own state, which acted as an offset of more than 0.5 mV. Matched low-threshold inverters now sit between the latch nodes and a NOR SR latch.
 
 **Noise too high with a bare latch.** With only the drain junctions (about 10 fF) on the input pair's drains, the integration phase was so short that the estimated input-referred noise was about 0.67 mV (a hand estimate from a .noise run of a scratch deck that is not committed). A 38 fF cap_cmim on each drain lengthens the integration and brings the estimate under 0.4 mV, at about twice the energy.
+
+**Noise margin at ff_hot.** With 38 fF on each drain the comparator_noise testbench at ff_hot estimated 0.441 mV with an integration time of 0.168 ns, because this corner has the largest current and so the shortest integration. The drain capacitors are now 7 µm × 7 µm cap_cmim (about 75 fF), and the estimate at ff_hot is 0.335 mV.
+
+**Wrong decisions from the time step.** With the larger drain capacitors and a 100 ps step limit, the comparator testbench at ff_hot gave 11 wrong decisions and a 63.4 ns decision time, because the coarse steps let 0.5 mV decisions flip during regeneration. With a 20 ps limit it gives 0 and 1.04 ns, and 5, 10 and 20 ps agree within 1%.
+
+**Offset runs stopped on the time step.** Two of the ten draws of the comparator_offset testbench stopped with "timestep too small" at the input. The testbench runs with trtol=2, and a reference draw with a 20 ps step gave the same offset.
 
 **Fractional count of wrong decisions.** The comparator testbench (benches/comparator.sp) printed 1.6 wrong decisions. In ngspice's control language, `>` in a `let` expression is taken as output redirection. The testbench uses `gt` and `lt`.
 
@@ -20,6 +26,18 @@ Each entry gives the symptom, its cause and the fix. Block figures come from the
 
 **Spike on a series node.** In benches/sampler.sp, the node between two series weak NMOS in a NAND spiked to 3.5 V when reset rose, because it floated with almost no capacitance. The gate is now a NOR followed by one weak inverter.
 
+**Switch closed across a power-down edge.** In benches/stress_modes.sp at tt the first-cut sampler on the refreshing logic put 1.2429 V between the top reset gate and top N (1.036 VDDA) as enable fell after a full-scale conversion, because pd closed the boosted switch while the falling plates dragged the top node about 1 V below VCM. The reset switches now stay open in power-down, and at ss_cold a 2 ns closing was removed by putting pd_b into the reset gate's enable, because the logic raises reset on the same edge as pd.
+
+**Current through the boost in power-down.** Pulling the reset gates up in power-down through the discharge cascode latched the pass device's keeper against its pull-up, and the sampler testbench drew 198 µA at tt. The scheme went with the open switches in power-down.
+
+**Floating top node on enable.** With the reset switches open in power-down, a top node that floated through power-down was lifted to 1.54 V by the parked plates on enable (sampler testbench, tt). Small stacked leakers now take the top and LSB nodes down with VCM in power-down. A single leaker conducted during conversions and moved a full-scale code to 966 (stress_modes, ff_hot), so each is a stack of two with its lower gate at VSS outside power-down. At ss_cold the stack was too weak and the top node stayed at 0.55 V through power-down, so the lower gate is passed by an NMOS and a PMOS.
+
+**Top node kicked at park.** With a 2 ns release of the reset boost ground, the parked plates kicked the top node to 1.506 V (sampler testbench, tt). The release now takes about 1 ns.
+
+**Sampler testbench stopped on the time step** at 2312.5 ns at tt with a 0.1 ns step limit. It runs with a 1 ns limit.
+
+**No residue from a two-node measure.** `meas ... v(xadc.topp,xadc.topn)` failed with "no such vector" in the wake_tone testbench. The testbenches take the difference into a vector first.
+
 ## DAC driver and VCM source
 
 **VCM fast-leg ratio moved with the corner.** The switch on-resistance was part of the divider, so the ratio error was several mV at ss_cold in benches/vcm_source.sp. The fast leg is now an exact 80× copy of the weak leg, switches included, so both ratios track.
@@ -30,7 +48,21 @@ Each entry gives the symptom, its cause and the fix. Block figures come from the
 
 **VCM 5 mV low after 500 ns at every corner** (benches/vcm_source.sp). The fast leg's current drops about 8 mV across the 50 Ω of the VREF source. A small rppd trim in the bottom of the fast leg makes up for it, which is right only for that source impedance.
 
+**VCM 14 mV high at ff and 1.08 V.** At the crossing ff_hot_low, `signoff sim crossings/adc.toml vcm_source` put VCM at 614.2 mV with the weak leg alone, against 602.6 mV at tt. Stacking the vref switches, on the guess that the off fast switch leaked, changed little (612.1 mV). The cause was the foot, four stacked 0.3 µm NMOS with their gates at VDDA below the tap, at about 14 kΩ. The foot is now two 0.6 µm devices with a 6 kΩ rppd trim below the tap, and the row vcm_level holds VCM within 10 mV at both supply ends (4.9 mV at ff_hot and 1.08 V).
+
+**Level checks skipped in the driver testbench.** ngspice's compose read the list "0.1 -1" as the expression 0.1 − 1, so a marker of −1 for plates that are not judged swallowed its neighbour. The marker is 9.
+
 **16-unit plate settled with τ = 3.9 ns** (benches/dac_driver.sp). The testbench flipped every bit at once, so the 50 Ω of VREF carried about 14 pF of charge. The testbench now flips d10 alone, and the unit PMOS was widened from 0.4 to 0.8 µm.
+
+## Drawn cdac
+
+**p of 0.507 on the first draft** (`signoff sim signoff/cdac.toml cdac --corner tt`). The first draft had many small top plates joined by TopMetal2 lines, and the extraction gives every TopMetal1 and TopMetal2 edge 20 to 35 aF/µm to the substrate whatever lies below, so 72 fF of the LSB node went to the substrate. The LSB node is now a few TopMetal1 strips over its own block, and p is 0.150 at tt.
+
+**Bridge coupled to its LSB plates.** With the bridge inside the LSB block, its bottom plate (the top node) coupled 3.2 fF to the neighbouring 32-unit plates in the netlist from `signoff extract`, which adds to that bit alone (about 0.7 LSB) and cannot be corrected by K. The bridge sits in the column of dummies beside an empty place, and the LSB plates' direct coupling to the top node is 7 aF.
+
+**No figures from the cdac testbench.** Vectors set with let are lost when the next ac analysis starts a new plot. The testbench keeps its results in control variables.
+
+**K 1% above the schematic's.** The k testbench gives K = 1.0105 at tt on the extracted array, against 1.0007 from the schematic's estimated wire loads, because the LSB node's TopMetal1 over its own plates adds about 1.3% to every LSB-array unit. K is measured on the core, so the logic's package follows it.
 
 ## Converter testbenches
 
