@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan had a design review before any circuit was designed, and a second one later. Each finding is listed with its severity, the fix that was taken and the testbench or run that covers it. Figures come from the CI run on a fresh clone of commit 7b4575d ("the CI run") unless another run is named. "Open" means the finding is not closed yet and stands in ``signoff/pending`` or in the notes below.
+The plan had a design review before any circuit was designed, a second one after the first cut, and a third of the plan for the drawn cdac and the model. Each finding is listed with its severity, the fix that was taken and the testbench or run that covers it. Figures for R1 to R9 come from the CI run on a fresh clone of commit 7b4575d. Figures for R10 to R21 come from the CI run on a fresh clone of commit c63593c, whose converter testbenches simulate the extracted cdac. "Open" means the finding is not closed yet and stands in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -97,7 +97,7 @@ Findings of the review of the first cut
      - The first conversion after enable or a long idle sampled a moving input through a top reset switch whose boost had not been charged.
      - serious
      - The logic releases reset for the high phase of cycle 0 of every conversion that starts from idle, and for one high phase in every 16 cycles while the macro idles, so the boosts recharge with the plates parked and still. The sampler's reset switches now stay open in power-down, so their boosts keep their charge, and small stacked leakers take the top and LSB nodes down with VCM instead.
-     - The wake_tone testbench and its row ``wake_tone`` (conversions 0 and 2 of a burst from enable and of a burst after an enabled idle, on a −0.5 dBFS tone at fs/2). The sampler testbench prints the reset gates' boost after a long idle and after enable.
+     - The wake_tone testbench and its row ``wake_tone`` (conversions 0 and 2 of a burst from enable and of a burst after an enabled idle, on a −0.5 dBFS tone at fs/2). The sampler testbench prints the reset gates' boost after a long idle and after enable. In the CI run of commit c63593c the worst wake_tone figure is 0.013 LSB (ss_cold). The tone case catches R10: with the first-cut sampler and logic in a scratch copy of the testbench at ss_cold it gave 11.99 LSB (not a committed run).
    * - R11
      - The convert and wake-up figures passed a converter that does not convert.
      - serious
@@ -107,17 +107,17 @@ Findings of the review of the first cut
      - K and p read off the cdac netlist would be wrong on the extracted array.
      - serious
      - p and c are measured by the cdac testbench on the extracted array, sorting each node's capacitance by its far node. K is measured by the k testbench on the core (extracted cdac with both samplers) at every corner, and ``rtl/sar_k_pkg.sv`` is generated from its result at tt. The netlist reading is gone.
-     - Rows ``lsb_parasitic_judged`` and ``lsb_coupling`` in ``signoff/cdac.toml``, and ``k_match`` (within 0.002) in ``signoff/adc.toml``. On the extracted array K is about 1.010, not the 1.0007 the schematic estimates gave, because the LSB node's metal over its own plates adds about 1.3% to every LSB-array unit.
+     - Rows ``lsb_parasitic_judged`` and ``lsb_coupling`` in ``signoff/cdac.toml``, and ``k_match`` (within 0.002, worst 0.00126 at ss_cold in the CI run) in ``signoff/adc.toml``. On the extracted array K is about 1.010, not the 1.0007 the schematic estimates gave, because the LSB node's metal over its own plates adds about 1.3% to every LSB-array unit.
    * - R13
      - Comparator noise rises at the hot corner.
      - minor
      - The integration capacitors on the input pair's drains grew from about 38 fF to about 75 fF.
-     - The comparator_noise testbench (σ = √(S/2T), an estimate from .noise) and its row ``comparator_noise`` (0.5 mV) at every corner.
+     - The comparator_noise testbench (σ = √(S/2T), an estimate from .noise) and its row ``comparator_noise`` (0.5 mV) at every corner: 0.217 mV at tt, 0.146 mV at ss_cold and 0.335 mV at ff_hot in the CI run.
    * - R14
      - No testbench measured stress at mode changes.
      - minor
      - The sampler's reset switches open in power-down, and on enable they close only about 10 ns after the parked plates have lifted the top nodes again.
-     - The stress_modes testbench and its row ``mode_stress``: enable falls just after a full-scale conversion, in the middle of one and from idle.
+     - The stress_modes testbench and its row ``mode_stress``: enable falls just after a full-scale conversion, in the middle of one and from idle. At most 0.986 VDDA (ff_hot) in the CI run. The sampler testbench's measure over every gate-to-terminal pair still finds 1.060 to 1.104 VDDA, open in ``signoff/pending``.
    * - R15
      - The fast VCM leg stayed on while rst_n was low, and its count was not qualified by the synchronised release.
      - minor
