@@ -7,19 +7,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.figures import read_figures, worst  # noqa: E402
+from measure.figures import SWITCH_STRESS, read_figures, switch_stress_lines  # noqa: E402
 from measure.residue import check_window  # noqa: E402
-
-STRESS = [
-    f"stress_{pair}_{side}"
-    for pair in ("sample_plate", "sample_input", "reset_top", "reset_lsb", "reset_vcm", "reset_lsb_vcm")
-    for side in ("p", "n")
-]
 
 
 def main():
     log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    names = ["code_a0", "completed_a0", "sampled_b", "vd_v", "vref_v", "vdda_v"] + STRESS
+    names = ["code_a0", "completed_a0", "sampled_b", "vd_v", "vref_v", "vdda_v"] + SWITCH_STRESS
     figures = read_figures(log.read_text(), names)
 
     # The stress means nothing unless the converter converted the full-scale input
@@ -30,10 +24,8 @@ def main():
         raise ValueError("conversion B never boosted its sampling switches")
     check_window("code_a0", figures["code_a0"], figures["vd_v"], figures["vref_v"])
 
-    where, stress = worst(figures, STRESS)
-    print(f"stress_v = {stress:.4f}")
-    print(f"note: the largest switch stress is {where[len('stress_'):]}")
-    print(f"stress_ratio = {stress / figures['vdda_v']:.4f}")
+    for line in switch_stress_lines(figures):
+        print(line)
     return 0
 
 

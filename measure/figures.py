@@ -40,3 +40,22 @@ def worst(figures, names):
         raise ValueError("no figures to compare")
     name = max(names, key=lambda key: figures[key])
     return name, figures[name]
+
+
+# gate-to-channel stress of the sampling and reset switches, as the converter
+# testbenches print it
+SWITCH_STRESS = [
+    f"stress_{pair}_{side}"
+    for pair in ("sample_plate", "sample_input", "reset_top", "reset_lsb", "reset_vcm", "reset_lsb_vcm")
+    for side in ("p", "n")
+]
+
+
+def switch_stress_lines(figures):
+    """Lines giving the worst switch stress, in volts and over VDDA (figure vdda_v)."""
+    where, stress = worst(figures, SWITCH_STRESS)
+    return [
+        f"stress_v = {stress:.4f}",
+        f"note: the largest switch stress is {where[len('stress_'):]}",
+        f"stress_ratio = {stress / figures['vdda_v']:.4f}",
+    ]

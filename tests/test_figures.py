@@ -42,3 +42,24 @@ def test_worst_in_both_orders(order):
 def test_worst_of_nothing_fails():
     with pytest.raises(ValueError):
         worst({"a": 1.0}, [])
+
+
+from measure.figures import SWITCH_STRESS, switch_stress_lines  # noqa: E402
+
+
+def test_switch_stress_picks_the_worst_pair_in_either_order():
+    figures = {name: 0.9 for name in SWITCH_STRESS}
+    figures["vdda_v"] = 1.2
+    for name in (SWITCH_STRESS[0], SWITCH_STRESS[-1]):
+        case = dict(figures, **{name: 1.26})
+        lines = switch_stress_lines(case)
+        assert lines[0] == "stress_v = 1.2600"
+        assert lines[1].endswith(name[len("stress_"):])
+        assert lines[2] == "stress_ratio = 1.0500"
+
+
+def test_switch_stress_needs_every_pair():
+    figures = {name: 0.9 for name in SWITCH_STRESS[1:]}
+    figures["vdda_v"] = 1.2
+    with pytest.raises(KeyError):
+        switch_stress_lines(figures)
