@@ -7,6 +7,11 @@ xm_pd_inv_n pd_b pd vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=
 xm_pd_inv_p pd_b pd vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ drives six gates, small because it leaks in pd
 xm_sample_inv_n sample_b sample vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ drives the delay stage
 xm_sample_inv_p sample_b sample vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ drives the delay stage
+* The logic's edges take 100 ps, and through the gate-drain overlap they pushed these two
+* outputs up to 80 mV beyond the rails before the stage answered, which the next gates
+* see against VDDA. A little capacitance on each output keeps the bump to a few mV.
+xc_pd_b pd_b vssa cap_cmim w=4u l=4u $ about 25 fF
+xc_sample_b sample_b vssa cap_cmim w=4u l=4u $ about 25 fF
 
 * Tracking starts about 3 ns after sample rises, and stops as soon as it falls. A conversion
 * from idle raises reset and sample on the same edge, and the plates must not leave VREF
@@ -43,6 +48,7 @@ xm_ron_p3 ron_b pd_b vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15
 xm_ron_n1 ron_m1 reset vssa vssa sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u $ stack of 3
 xm_ron_n2 ron_m2 en_slow ron_m1 vssa sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u $ stack of 3
 xm_ron_n3 ron_b pd_b ron_m2 vssa sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u $ stack of 3
+xc_ron_b ron_b vssa cap_cmim w=3u l=3u $ about 14 fF, against the bump from pd_b falling while the stack lets go
 xm_ron_inv_n ron ron_b vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ drives both pass controls and the delay
 xm_ron_inv_p ron ron_b vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ drives both pass controls and the delay
 

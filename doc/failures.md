@@ -36,6 +36,8 @@ Each entry gives the symptom, its cause and the fix. Block figures come from the
 
 **Sampler testbench stopped on the time step** at 2312.5 ns at tt with a 0.1 ns step limit. It runs with a 1 ns limit.
 
+**Stress ratio above 1 on logic nodes** (row sampler_stress, `signoff sim signoff/adc.toml sampler --samples 0` at each corner). The testbench takes the largest voltage between the listed terminals of every sampler device over VDDA. The first cut gave 1.167 to 1.356. Driving the boost grounds through RC delays on both edges and opening the reset switches in power-down took it to 1.060 (ff_hot), 1.080 (tt) and 1.104 (ss_cold). What was left were bumps beyond the rails on logic nodes. The worst, ron_b at −0.112 V at ss_cold, came from pd_b falling while the NAND's pull-down stack let go, and sample_b went 80 mV above VDDA on the logic's 100 ps edge. Small cap_cmim loads on pd_b, sample_b and ron_b (25, 25 and 14 fF) brought the ratio to 1.056 (ff_hot), 1.059 (tt) and 1.063 (ss_cold), with the testbench's other figures unchanged. The rest is the same kind of bump on the reset gates when their pass devices turn on (tg about 55 mV below VSS against a boost plate at VDDA) and the LSB node 1.106 V above an off LSB reset gate in full-scale conversions at ss_cold. In a one-off ngspice deck at tt, not kept in the project, a 0.5 µm/1 µm inverter loaded by one of twice its size went 38 mV above VDDA and 27 mV below VSS on a 100 ps input edge, and 4 mV and 3 mV on a 1 ns edge. Any static CMOS stage holds its input against its output at exactly VDDA, so every such bump counts against a limit of 1.0 with no margin, and the row stays unmet with its best figure.
+
 **No residue from a two-node measure.** `meas ... v(xadc.topp,xadc.topn)` failed with "no such vector" in the wake_tone testbench. The testbenches take the difference into a vector first.
 
 ## DAC driver and VCM source
