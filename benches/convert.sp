@@ -3,7 +3,7 @@
 .param vd0=-0.985 vd1=-0.7 vd2=-0.4 vd3=-0.1 vd4=0.15 vd5=0.45 vd6=0.75 vd7=0.985
 .param vcm_in=0.5
 .csparam vd_0={vd0} vd_1={vd1} vd_2={vd2} vd_3={vd3} vd_4={vd4} vd_5={vd5} vd_6={vd6} vd_7={vd7}
-.csparam supply={vdd} reference={vref}
+.csparam supply={vdd} reference={vref} common={vcm_in}
 
 * supplies, reference and clock
 vsupply vdda 0 pwl(0 0 20n {vdd})
@@ -35,7 +35,7 @@ rinn vinn_ideal vinn 50
 
 .control
 set num_threads=1
-save code msb lsb valid vdda vref vref_source xadc.topp xadc.topn xadc.lsbp xadc.lsbn xadc.vcm vsupply#branch vreference#branch
+save code msb lsb valid vdda vref vref_source xadc.topp xadc.topn xadc.lsbp xadc.lsbn xadc.vcm vsupply#branch vreference#branch vinp_source#branch vinn_source#branch
 + xadc.p16 xadc.n16 xadc.xsamplep.sg xadc.xsamplen.sg xadc.xsamplep.vs xadc.xsamplen.vs
 + xadc.xsamplep.tg xadc.xsamplen.tg xadc.xsamplep.lg xadc.xsamplen.lg
 tran 2n 8780n uic
@@ -60,6 +60,22 @@ while k < 8
   echo "lsb_$&k = $&lsb_round"
   let k = k + 1
 end
+* Input current of each point, averaged over the microsecond that the input is
+* held. It flows out of the pin, because the parked plates discharge into the input.
+let k = 0
+while k < 8
+  let t_from = 62.5e-9 + k*1e-6
+  let t_to = t_from + 1e-6
+  meas tran input_p avg vinp_source#branch from=$&t_from to=$&t_to
+  meas tran input_n avg vinn_source#branch from=$&t_from to=$&t_to
+  let input_p_ua = input_p*1e6
+  let input_n_ua = input_n*1e6
+  echo "input_p_ua_$&k = $&input_p_ua"
+  echo "input_n_ua_$&k = $&input_n_ua"
+  let k = k + 1
+end
+echo "vcm_in_v = $&common"
+
 echo "vd_0 = $&vd_0"
 echo "vd_1 = $&vd_1"
 echo "vd_2 = $&vd_2"
@@ -74,6 +90,10 @@ echo "vref_v = $&reference"
 meas tran supply_current avg vsupply#branch from=562.5n to=8562.5n
 meas tran reference_current avg vreference#branch from=562.5n to=8562.5n
 let power = -(supply_current*supply + reference_current*reference)*1e6
+let supply_power = -supply_current*supply*1e6
+let reference_power = -reference_current*reference*1e6
+echo "supply_uw = $&supply_power"
+echo "reference_uw = $&reference_power"
 echo "power_uw = $&power"
 
 * node ranges while converting

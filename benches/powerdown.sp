@@ -20,7 +20,7 @@ vstart start 0 0
 
 .control
 set num_threads=1
-save vdda vref vsupply#branch vreference#branch xadc.vcm xadc.topp xadc.lsbp
+save vdda vref vsupply#branch vreference#branch xadc.vcm xadc.topp xadc.lsbp vinp_source#branch vinn_source#branch
 tran 1n 4000n uic
 
 meas tran supply_current avg vsupply#branch from=2000n to=4000n
@@ -31,6 +31,15 @@ let total_ua = supply_ua + reference_ua
 echo "supply_ua = $&supply_ua"
 echo "reference_ua = $&reference_ua"
 echo "current_ua = $&total_ua"
+
+* input pins' leakage, current into each pin, from its source through the off sampling switches
+meas tran input_p avg vinp_source#branch from=2000n to=4000n
+meas tran input_n avg vinn_source#branch from=2000n to=4000n
+let input_p_na = -input_p*1e9
+let input_n_na = -input_n*1e9
+echo "input_leak_p_na = $&input_p_na"
+echo "input_leak_n_na = $&input_n_na"
+
 meas tran vcm_end find v(xadc.vcm) at=4000n
 echo "vcm_v = $&vcm_end"
 .endc

@@ -1,7 +1,7 @@
 * SAR converter, conversions started 1 us and 300 ns after leaving power-down
 
 .param vd=0.3137 vcm_in=0.5
-.csparam reference={vref} differential={vd}
+.csparam reference={vref} differential={vd} supply={vdd}
 
 * supplies, reference and clock
 vsupply vdda 0 pwl(0 0 20n {vdd})
@@ -24,8 +24,13 @@ vstart start 0 pwl(0 0 1210n 0 1210.1n {vdd} 4200n {vdd} 4200.1n 0 6450n 0 6450.
 
 .control
 set num_threads=1
-save code msb lsb valid vdda vref xadc.vcm xadc.topp xadc.topn
+save code msb lsb valid enable vdda vref xadc.vcm xadc.topp xadc.topn vsupply#branch vreference#branch
 tran 2n 9800n uic
+
+* waveforms for the datasheet's wake-up plot
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup_waves.txt v(enable) v(xadc.vcm) v(xadc.topp) v(xadc.topn) v(valid)
 
 * Each conversion k begins at a clock edge t0 and gives its code 1 us later. Its
 * residue is read after the first decision and just before the last one, the cycle-15
@@ -80,6 +85,19 @@ echo "vcm_error_mv = $&vcm_error_1us"
 echo "vcm_error_300ns_mv = $&vcm_error_300ns"
 echo "vcm_drift_mv = $&vcm_drift_1us"
 echo "vcm_drift_300ns_mv = $&vcm_drift_300ns"
+
+* Supply and reference energy of the conversion that starts from an enabled idle,
+* with the fast VCM leg on while it tracks, and of the next one in the run
+meas tran supply_idle integ vsupply#branch from=1250.5n to=2250.5n
+meas tran reference_idle integ vreference#branch from=1250.5n to=2250.5n
+meas tran supply_run integ vsupply#branch from=2250.5n to=3250.5n
+meas tran reference_run integ vreference#branch from=2250.5n to=3250.5n
+let energy_idle = -(supply_idle*supply + reference_idle*reference)*1e12
+let energy_run = -(supply_run*supply + reference_run*reference)*1e12
+let energy_extra = energy_idle - energy_run
+echo "energy_from_idle_pj = $&energy_idle"
+echo "energy_in_run_pj = $&energy_run"
+echo "energy_idle_extra_pj = $&energy_extra"
 .endc
 
 .end
