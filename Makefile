@@ -74,3 +74,37 @@ crossings: rtl gds
 	-signoff sim crossings/adc.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/adc > build/crossings/adc.log 2>&1
 	$(PYTHON) crossings/report.py --notes crossings/notes.md --out doc/crossings.md \
 		--section "Block testbenches" "signoff sim crossings/adc.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0" build/crossings/adc.log
+
+# Datasheet plots and figure table from the build folder of a whole signoff run,
+# e.g. make datasheet RUN="CI run on a fresh clone of commit abc1234" RUN_BUILD=/path/to/build
+RUN_BUILD ?= build
+DATASHEET_STAGE := build/datasheet
+
+.PHONY: datasheet
+datasheet:
+	@test -n "$(RUN)" || { echo "datasheet: name the run, RUN=\"...\"" >&2; exit 1; }
+	mkdir -p $(DATASHEET_STAGE)
+	iverilog -g2012 -Wall -o $(DATASHEET_STAGE)/timing.vvp rtl/sar_k_pkg.sv rtl/sar_logic.sv doc/timing_tb.sv
+	cd $(DATASHEET_STAGE) && vvp -n timing.vvp > timing.log
+	$(PYTHON) doc/datasheet.py --build "$(RUN_BUILD)" --run "$(RUN)" \
+		--vcd $(DATASHEET_STAGE)/timing.vcd --stage $(DATASHEET_STAGE)
+
+# the logic's testbench and reset test in Icarus, and its pass through the stock ORFS flow into build/flow
+.PHONY: logic flow
+
+logic:
+	$(PYTHON) benches/logic.py logic
+	$(PYTHON) benches/logic.py reset
+
+flow:
+	$(PYTHON) benches/flow.py
+
+# real-number model with the logic, for Icarus
+MODEL_SOURCES := $(RTL) model/adc_model.sv model/model_tb.sv
+
+.PHONY: model
+model: build/model/model.vvp
+
+build/model/model.vvp: $(MODEL_SOURCES)
+	mkdir -p build/model
+	iverilog -g2012 -Wall -o $@ $(MODEL_SOURCES)

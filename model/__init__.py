@@ -1,0 +1,1 @@
+"""Real-number model of the converter and the decks that set its parameters."""

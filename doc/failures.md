@@ -77,3 +77,29 @@ Each entry gives the symptom, its cause and the fix. Block figures come from the
 **LSB reset switch above VDDA after reset rises.** Parking the plates at the same edge as reset kicks VCM up, the LSB reset gate follows VCM at once through its boost, and the 9.6 pF LSB node lags behind its 2 µm switch. The gate stood up to 1.363 V above the LSB node at ff_hot (VDDA 1.32 V) and 1.143 V at ss_cold (VDDA 1.08 V). A 14 fF cap_cmim from the gate to VSS trims the boost to about 0.91 of VCM + VDDA. With the trim, the testbench's first measure, the gate against any terminal, still found 1.105 V at ss_cold, on an off LSB switch whose node swung above VDDA during the conversion. That is overlap stress of an off device, not the gate-to-channel stress of the plan's rule, and the testbench now measures gate to channel: 0.989 VDDA at ss_cold and 0.976 VDDA at ff_hot.
 
 **First conversion began on a clock edge.** The convert testbench raised start at the same instant as a clock edge, so whether the first conversion began at 1000 ns or 1062.5 ns depended on the bridge's threshold. It began at 1000 ns, 62.5 ns before the time its comments and measure windows assumed. Start now rises in the middle of a cycle.
+
+## Real-number model
+
+**The correction moves no code at the measured K.** With K = 1.0105 (k testbench, tt) the logic's code, round(32·M + K·L/2), equals the code for K = 1 for every L up to 63, because K·L/2 stays within 0.33 of L/2 whenever K lies between 1 and 1 + 1/63. The model bench therefore prints the same DNL with and without correction (0.494 LSB at tt). The code at each MSB boundary is 0.67 LSB wide even with exact capacitors, because the 11 raw decisions step in 0.505 LSB and the LSB array falls 0.17 LSB short of an MSB step. Rounding each raw step at its midpoint instead gave 0.50 LSB. The correction still matters for a larger coupling c or a drawn array whose K moves further from 1.
+
+**A model of 3 ms a conversion.** The first model looped over every plate on each event, which would have taken about 100 minutes for 100 draws on a fine ramp. Running sums of C·V on each node, one decaying settling residue, and thresholds taken from the recorded decision residues brought a draw to under 1 s.
+
+**Icarus limits met in the model.** `solve` is a SystemVerilog keyword ("Invalid module item"), functions cannot take `inout` arguments, a `case` on a string compiled but failed at run time with "%cmp/u operand width mismatch", and `realtoa` kept only six digits of a residue. The model uses `solve_nodes`, an if/else chain on parameter names and `$sformatf("%.12e")`.
+
+**Bench script shadowed the model package.** `python3 benches/model.py` puts benches/ first on the path, so `from model import decks` imported the script itself. The model package has its own `__init__.py`.
+
+**Sampler error fitted against the wrong input.** Once the sampler polynomial was in, the first-decision residues were no longer a straight line in the pin voltage. The fit now uses the sampled input and inverts it at the end.
+
+**Settling error below reltol at ss_cold.** 31.25 ns after the step the error read −4e-6 of a step, below what reltol 1e-4 resolves. The settling deck samples every 0.5 ns up to 14 ns and extrapolates the last resolved part of the tail.
+
+**Weights deck on a transient operating point.** Every AC run of the weights deck fell back to a transient operating point because the samplers' boost nodes have no DC path, and the deck took 56 s at tt. A 1 TΩ shunt on every node (`option rshunt`) took it to 33 s with the same responses to six digits (one-off run of the deck at tt outside signoff).
+
+## Logic and flow
+
+**Reset edge lost at time 0.** With rst_n declared 0 at time 0, Icarus may never see the reset edge, so the outputs read X until the first clock. The logic and reset testbenches drive reset at 1 ns. It is a simulation artefact and not a fault of the logic.
+
+**Testbench hung on a missing sampling instant.** With the sampling moved to cycle 2 on a copy of the logic, the logic testbench waited for a sampling instant until its watchdog stopped it, with no "finished" line. It now waits at most 16 cycles and counts the miss as a failure.
+
+**Icarus has no `iff` in event controls, and `before` is reserved.** The logic testbench counts sampling instants with a bounded wait and names its variables otherwise.
+
+**140 hold buffers in the first flow run.** The constraints added 0.2 ns of hold uncertainty on top of the flow's 0.1 ns hold margin. With 0.05 ns the flow inserts 69.
