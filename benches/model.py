@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.array import settling_tau, two_node_side  # noqa: E402
 from measure.figures import read_figures  # noqa: E402
-from measure.spectrum import coherent_spectrum, harmonic_fit  # noqa: E402
+from measure.spectrum import coherent_spectrum, harmonic_fit, spectrum_dbfs  # noqa: E402
 from measure.transitions import (  # noqa: E402
     code_transitions,
     corrected_code,
@@ -34,6 +34,7 @@ UNIT_FARAD = 1.5e-15 * 100 + 40e-18 * 40  # 1.5 fF/um^2 and 40 aF/um of perimete
 FULL_SCALE = 1.0
 TONE_DBFS = -0.5
 TONE_POINTS = 4096
+SAMPLE_RATE = 1e6
 TONE_CYCLES = {"fs10": 409, "fs2": 2047}
 RAMP_LIMIT = 1.06
 RAMP_POINTS = 1060
@@ -235,7 +236,20 @@ def tone(vvp, work, params, name, cycles):
     amplitude = FULL_SCALE * 10 ** (TONE_DBFS / 20)
     inputs = amplitude * np.sin(2 * np.pi * cycles * np.arange(TONE_POINTS) / TONE_POINTS)
     codes, _, _ = convert(vvp, work, params, inputs, name)
-    return coherent_spectrum(codes, cycles)
+    return coherent_spectrum(codes, cycles), codes
+
+
+def write_plot_data(work, worst, codes):
+    """DNL and INL of the worst draw, and the spectrum near fs/2, for the datasheet."""
+    with open(work / "dnl_worst.csv", "w") as table:
+        table.write("code,dnl_lsb,inl_lsb\n")
+        for code in range(1, len(worst.dnl) + 1):
+            table.write(f"{code},{worst.dnl[code - 1]:.5f},{worst.inl[code - 1]:.5f}\n")
+    power = spectrum_dbfs(codes)
+    with open(work / "spectrum_fs2.csv", "w") as table:
+        table.write("frequency_hz,power_dbfs\n")
+        for index, value in enumerate(power):
+            table.write(f"{index * SAMPLE_RATE / len(codes):.1f},{value:.3f}\n")
 
 
 def main():
@@ -266,12 +280,15 @@ def main():
         sampled = SampledInput(values["sampler_square"], values["sampler_cube"])
         began_model = time.time()
         passing, worst_dnl, worst_inl, worst_raw, worst_spread = 0, 0.0, 0.0, 0.0, 0.0
+        worst_draw = None
         for draw in range(1, DRAWS + 1):
             params = work / "draw.params"
             write_params(params, dict(values, mismatch_sigma=UNIT_SIGMA, mismatch_seed=draw, noise_on=0),
                          f"mismatch draw {draw}, noise off")
             corrected, uncorrected, spread = static_linearity(vvp, work, params, k_fixed, sampled)
             passing += corrected.worst_dnl < DNL_LIMIT
+            if worst_draw is None or corrected.worst_dnl > worst_dnl:
+                worst_draw = corrected
             worst_dnl = max(worst_dnl, corrected.worst_dnl)
             worst_inl = max(worst_inl, corrected.worst_inl)
             worst_raw = max(worst_raw, uncorrected.worst_dnl)
@@ -281,8 +298,10 @@ def main():
         began_tones = time.time()
         noisy = dict(values, mismatch_sigma=UNIT_SIGMA, mismatch_seed=1, noise_on=1, noise_seed=1)
         write_params(work / "tone.params", noisy, "mismatch draw 1, comparator and kT/C noise on")
-        spectra = {name: tone(vvp, work, work / "tone.params", name, cycles) for name, cycles in TONE_CYCLES.items()}
+        tones = {name: tone(vvp, work, work / "tone.params", name, cycles) for name, cycles in TONE_CYCLES.items()}
+        spectra = {name: spectrum for name, (spectrum, _) in tones.items()}
         tone_seconds = time.time() - began_tones
+        write_plot_data(work, worst_draw, tones["fs2"][1])
     except (RuntimeError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"model: model part failed: {error}", file=sys.stderr)
         return 1

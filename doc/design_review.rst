@@ -122,12 +122,12 @@ Findings of the review of the first cut
      - The fast VCM leg stayed on while rst_n was low, and its count was not qualified by the synchronised release.
      - minor
      - The fast leg counts its 500 ns only while the logic runs (after the synchronised release) and is off in reset.
-     - The logic's self-checking testbench is not built yet (``logic`` in ``signoff/pending``).
+     - The logic testbench (row ``logic_bench``) times the 500 ns window from the second rising edge after release and holds vcm_fast low through 20 cycles of reset with enable high.
    * - R16
      - The datasheet must state the input's load, the energy of a conversion from idle and the power-down input leakage.
      - minor
-     - Open, with the datasheet.
-     - ``datasheet`` in ``signoff/pending``.
+     - The convert testbench prints the input current of each point and its slope against VREF − VIN (``input_ua_per_v``), the wakeup testbench the supply and reference energy of a conversion from an enabled idle and of the next one in the run, and the powerdown testbench the current into each input pin. The datasheet states them with their run.
+     - The convert, wakeup and powerdown testbenches at every corner, and the datasheet's input-load table.
 
 Findings of the review of the plan for the drawn cdac and the model
 -------------------------------------------------------------------
@@ -149,8 +149,8 @@ Findings of the review of the plan for the drawn cdac and the model
    * - R18
      - The model would take p and c from the cdac alone.
      - serious
-     - Open, with the model.
-     - ``model`` in ``signoff/pending``.
+     - The model testbench measures each plate group's weight on the core (the extracted cdac with both samplers) by AC, the way the k testbench does, runs the comparator's noise deck, a sampler deck on a tone near fs/2 and a settling deck on the drivers at the same corner, and builds the model from them. Row ``model_k`` holds the model's K within 0.002 of K measured on the core at tt.
+     - Rows ``model_k``, ``dnl``, ``sndr`` and ``agreement``.
    * - R19
      - A clocked comparator has no operating point for .noise.
      - minor

@@ -50,6 +50,21 @@ def coherent_spectrum(codes, cycles):
     )
 
 
+def spectrum_dbfs(codes, full_scale=1024):
+    """Power of each bin of an unwindowed record, in dB against a full-scale sine.
+
+    A sine spanning full_scale codes peak to peak reads 0 dBFS in its bin. DC
+    is left out of the record's mean, so bin 0 reads very low.
+    """
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or len(codes) < 64:
+        raise ValueError("a spectrum needs a record of at least 64 codes")
+    if not np.all(np.isfinite(codes)):
+        raise ValueError("codes must be finite")
+    amplitude = 2.0 * np.abs(np.fft.rfft(codes - codes.mean())) / len(codes)
+    return 20 * np.log10(np.maximum(amplitude / (full_scale / 2), 1e-15))
+
+
 def tone_codes_amplitude(codes, cycles):
     """Amplitude of the tone in codes, for a check of the drive level."""
     codes = np.asarray(codes, dtype=float)

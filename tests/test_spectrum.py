@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.spectrum import coherent_spectrum, harmonic_fit
+from measure.spectrum import coherent_spectrum, harmonic_fit, spectrum_dbfs
 
 POINTS = 4096
 CYCLES = 409
@@ -79,3 +79,18 @@ def test_harmonic_fit_of_bad_input_fails():
         harmonic_fit(np.sin(phases), phases[:15])
     with pytest.raises(ValueError):
         harmonic_fit(np.zeros(16), phases)
+
+
+def test_full_scale_sine_reads_zero_dbfs():
+    points = np.arange(1024)
+    full = 512 + 512 * np.sin(2 * np.pi * 7 * points / 1024)
+    half = 512 + 256 * np.sin(2 * np.pi * 7 * points / 1024)
+    assert spectrum_dbfs(full)[7] == pytest.approx(0.0, abs=1e-9)
+    assert spectrum_dbfs(half)[7] == pytest.approx(-6.0206, abs=1e-3)
+    assert spectrum_dbfs(full)[8] < -200
+
+
+@pytest.mark.parametrize("codes", [[], [1.0] * 10, [[1.0] * 64], [math.nan] * 64])
+def test_spectrum_of_bad_record_fails(codes):
+    with pytest.raises(ValueError):
+        spectrum_dbfs(codes)
