@@ -316,7 +316,7 @@ def figure_table(rows):
 
 def load_and_power(build, corners):
     """Tables of the input load, the energy from idle and the power split, each corner a column."""
-    wanted = [("convert", "post.log", ["input_ua_per_v", "input_offset_ua"]),
+    wanted = [("convert", "post.log", ["input_ua_per_v", "input_offset_ua", "gain_error_pct", "offset_lsb"]),
               ("convert", "run.log", ["supply_uw", "reference_uw", "power_uw"]),
               ("wakeup", "run.log", ["energy_from_idle_pj", "energy_in_run_pj", "energy_idle_extra_pj"]),
               ("powerdown", "run.log", ["input_leak_p_na", "input_leak_n_na", "supply_ua", "reference_ua"])]

@@ -165,7 +165,7 @@ Findings of the review of the plan for the drawn cdac and the model
      - CI would take about 40 minutes.
      - minor
      - No run over 10 minutes on one core: the convert testbench starts its conversions 500 ns earlier and reads each code sooner (8.78 µs instead of 9.6 µs). Faults aim at short testbenches (dac_driver, k), and the crossing cases are project rows on short block testbenches (``vcm_level``), never new corners.
-     - The testbench times of the CI run, in the README.
+     - The testbench times of the CI run, in the README. With the model, agreement, logic and flow testbenches and four faults the run took 38.7 minutes on 8 cores (233 CPU-minutes), and the agree and convert runs took up to 11.6 and 10.4 minutes each under that load.
 
 Changes to the plan
 -------------------

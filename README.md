@@ -12,22 +12,27 @@ liven-bridge is a fully differential charge-redistribution SAR ADC hard macro fo
 
 ## Results
 
-All figures below come from one CI run: `.ci/run` on a fresh clone of commit c63593c with a copy of the shared documents beside it, which ends in `signoff run` on signoff/cdac.toml (SIGNOFF OPEN) and signoff/adc.toml (SIGNOFF OPEN). It took 24.2 minutes of wall time and 158 CPU-minutes on 8 cores. They are transistor-level simulations with the logic in the loop through d_cosim. The cdac is drawn by `layout/cdac.py` and every converter figure simulates its extracted netlist (capacitance only); the other blocks are schematics with junction areas and estimated wire loads. The real-number model is not built yet, so no figure comes from a model. The worst corner is named where a row runs at all three corners (tt 1.2 V 27 °C, ss_cold 1.08 V −40 °C, ff_hot 1.32 V 125 °C).
+All figures below come from one CI run: `.ci/run` on a fresh clone of commit 5ef2a62 with a copy of the shared documents beside it. Its last lines were `SIGNOFF OPEN cdac` and `SIGNOFF OPEN adc` (not signed off), and it exited 0, because everything that fails is in `signoff/pending`. It took 38.7 minutes of wall time and 233 CPU-minutes on 8 cores. The converter figures are transistor-level simulations with the logic in the loop through d_cosim. The cdac is drawn by `layout/cdac.py`, and every testbench that contains it simulates its extracted netlist (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. DNL and SNDR come from the real-number model, whose parameters are simulated on transistors at the same corner. The worst corner is named where a row runs at all three corners (tt 1.2 V 27 °C, ss_cold 1.08 V −40 °C, ff_hot 1.32 V 125 °C). The datasheet (`doc/datasheet.md`) has every row of the run, made by `make datasheet` from its build folder.
 
 | row | limit | result | worst at | source | status |
 |---|---|---|---|---|---|
 | eight DC conversions at tt, error after endpoint fit | ±2 LSB | 0.513 LSB | tt | extracted array | met |
-| the same at every corner | ±2 LSB | 0.513 LSB | all three | extracted array | met |
-| the same over five mismatch draws at tt | ±2 LSB | 0.645 LSB | draws 3 and 4 | extracted array | met |
+| the same at every corner | ±2 LSB | 0.579 LSB | ss_cold | extracted array | met |
+| the same over five mismatch draws at tt | ±2 LSB | 0.546 LSB | draw 5 | extracted array | met |
+| draws of 100 with \|DNL\| under 0.8 LSB after correction | at least 99 | 100 (worst DNL 0.494 LSB, INL 0.586 LSB) | all three | model | met |
+| SNDR, −0.5 dBFS tones near fs/10 and fs/2 | 57 dB | 59.48 dB (SFDR 81.5 dB, ENOB 9.59) | ff_hot | model | met |
+| SNDR (stretch) | 58 dB | 59.48 dB | ff_hot | model | met |
+| model against transistors on the eight points, mean absolute | 0.5 LSB | 0.125 LSB (one code of eight 1 LSB apart) | ss_cold | model and extracted array | met |
+| model's K against K measured on the core, tt | 0.002 | 0.000007 | tt | model | met |
 | conversion started 1 µs after enable, against a settled one | 1 LSB | 0.006 LSB | ss_cold | extracted array | met |
 | conversion started 300 ns after enable (stretch) | 1 LSB | 0.006 LSB | ss_cold | extracted array | met |
 | first conversion of a burst on a −0.5 dBFS tone at fs/2, from enable and after idle | 1 LSB | 0.013 LSB | ss_cold | extracted array | met |
 | power-down current, VDDA plus VREF | 2 µA | 1.102 µA | ff_hot | extracted array | met |
-| power at 1 MS/s, VDDA plus VREF, tt | 80 µW | 46.2 µW | tt | extracted array | met |
-| VCM error at the first sampling instant after enable | 10 mV | 7.71 mV | ss_cold | extracted array | met |
+| power at 1 MS/s, VDDA plus VREF, tt | 80 µW | 46.3 µW (VDDA 6.9, VREF 39.4) | tt | extracted array | met |
+| VCM error at the first sampling instant after enable | 10 mV | 7.72 mV | ss_cold | extracted array | met |
 | gate-to-channel voltage of the sampling and reset switches, over VDDA, converting | 1 | 0.986 | ff_hot | extracted array | met |
 | the same across power-down edges | 1 | 0.986 | ff_hot | extracted array | met |
-| any terminal pair of the sampler's devices, over VDDA | 1 | 1.104 | ss_cold | schematic | open |
+| any terminal pair of the sampler's devices, over VDDA | 1 | 1.063 | ss_cold | schematic | unmet, out of reach after three attempts |
 | logic's K against K measured on the core | 0.002 | 0.00126 | ss_cold | extracted array | met |
 | comparator noise, an estimate from .noise | 0.5 mV | 0.335 mV | ff_hot | schematic | met |
 | comparator decision time, 0.5 mV at VCM − 10 mV | 10 ns | 2.58 ns | ss_cold | schematic | met |
@@ -36,14 +41,19 @@ All figures below come from one CI run: `.ci/run` on a fresh clone of commit c63
 | plate levels in every driver state | 0 errors | 0 | all | schematic | met |
 | VCM divider current, fast leg off | 3 µA | 2.80 µA | ff_hot | schematic | met |
 | VCM level at both supply ends | 10 mV | 4.90 mV | ff_hot, 1.08 V | schematic | met |
+| failed checks of the logic's self-checking testbench | 0 | 0 | | RTL with the model | met |
+| outputs unknown after reset | 0 | 0 | | RTL | met |
+| route violations of the logic, stock OpenROAD flow at 16 MHz | 0 | 0 | | routed logic | met |
+| setup and hold slack, slow and fast corners, 5% derate | 0 ns | 17.15 ns and 0.13 ns | | routed logic | met |
+| LU.b and wide-metal spacing on the logic's GDS, the project's own script | 0 | 0 | | routed logic | met |
 | LSB-node parasitic p of the drawn cdac | 0.5 unit | 0.166 unit | ff_hot | extracted array | met (project row; the locked row is open, see below) |
 | LSB node to top node beyond the bridge, c | ±0.01 unit | 0.0006 unit | ff_hot | extracted array | met |
-| DNL, SNDR, model agreement | see specification | not measured | | | open, model not built |
-| logic testbench, reset test, OpenROAD flow | see specification | not measured | | | open, not built |
 
-The drawn cdac passes DRC with no error and LVS (190 capacitors, 88 shorted dummies dropped), and the project's own LU.b and wide-metal spacing check (`make rules`) finds no violation. signoff does not judge the locked row on p itself, because that row has no written reason for a testbench that does not use the supply, and the array has none. The project row with the same figure and limit stands in, and the locked row is listed in `signoff/pending`. Both planted faults are caught in the CI run: the drivers of the two smallest P-side LSB plates crossed (row driver_levels) and the bridge drawn as two units (row k_match).
+The drawn cdac passes DRC with no error and LVS (190 devices and 27 ports match), and the project's own LU.b and wide-metal spacing check (`make rules`) finds no violation. signoff does not judge the locked row on p itself, because that row has no written reason for a testbench that does not use the supply, and the array has none. The project row with the same figure and limit stands in, and the locked row is listed in `signoff/pending`. The sampler's all-pairs stress row is unmet after three recorded attempts (`doc/attempts/`), because every static CMOS stage bumps its output beyond a rail when its input moves, and a limit of exactly VDDA over logic nodes leaves no margin. All four planted faults are caught in the CI run: the drivers of the two smallest P-side LSB plates crossed (row driver_levels), the bridge drawn as two units (row k_match), the comparator's integration capacitors left out (row sndr, 56.0 dB at ff_hot) and each decision stored one bit low in the logic (row logic_bench, 58 failed checks).
 
-Testbench times in the CI run, each on one core with the others beside it: convert 8.9 to 10.1 minutes (10.1 at ss_cold, over the 10-minute aim under that load), wakeup 6.7 to 7.4, wake_tone 6.3 to 7.2, sampler 3.9 to 4.1, stress_modes 3.5 to 3.8, dac_driver 1.1 to 1.2, every other testbench under a minute.
+At the measured K (1.0105 at tt) the correction moves no code: round(32·M + K·L/2) equals the code for K = 1 for every L, so the uncorrected DNL printed beside the corrected one is the same 0.494 LSB. The code at each MSB boundary is about 0.67 LSB wide, because the 11 raw decisions step in 0.505 LSB and the LSB array falls 0.17 LSB short of an MSB step.
+
+Testbench times in the CI run, each on one core with the others beside it: agree 9.4 to 11.6 minutes, convert 9.7 to 10.4, wake_tone 7.9 to 9.1, wakeup 7.5 to 8.4, sampler 4.4 to 4.7, stress_modes 4.5 to 4.6, model 3.1 to 4.1, flow 2.6, dac_driver 1.2 to 1.3, every other testbench under a minute. The four faults took 7.2 minutes after the rows. Alone on an otherwise idle machine, convert took 7.6 minutes at tt (`signoff sim`), and agree, which runs the same transient after about a minute of parameter decks, should take about 8.5 (estimated, not timed alone). The longest runs therefore pass 10 minutes only under the load of the whole run, and the whole run is over the 30-minute aim.
 
 The gain error is −3.04% against a full scale of ±VREF at all three corners, as designed, and the offset is within 0.5 LSB. The comparator's offset over ten mismatch draws at tt is reported and not bound: 16.5 mV (3σ), above the project's own 10 mV stretch target. The crossings of the specification's ranges were run outside CI (`make crossings`) and are recorded in `doc/crossings.md`. Everything still open is listed in `signoff/pending`.
 
