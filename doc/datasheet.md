@@ -280,3 +280,6 @@ Parts of the project that are still open:
 - The converter testbenches (convert, wakeup, wake_tone, powerdown, stress_modes) were not run at the crossings, only at the three signed-off corners.
 - Mismatch was run on the transistors with five draws of the convert testbench and ten of the comparator offset testbench, both at tt.
 - The rows that are still open are listed above with their reasons, as they stand in the pending list.
+- The model's SNDR uses one mismatch draw with noise on, not the worst of the 100 draws, and its sampler error is a static polynomial sized from the tone near fs/2, so the fs/10 tone gets the same harmonics. The comparator's offset is not a model parameter (it stays 0), and VCM is ideal in the model.
+- No testbench starts a conversion from an enabled idle shortly after a run. In the wakeup testbench at tt, VCM rose from 0.588 V to about 0.70 V when a run ended and the plates were parked, and was still near 0.68 V 330 ns later. That error is common mode and the fast leg is on while such a conversion tracks, but the case has no row.
+- Input current, conversion energy and power-down input leakage are measured at the three corners only, on the convert, wakeup and powerdown testbenches.
