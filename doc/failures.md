@@ -78,6 +78,8 @@ Each entry gives the symptom, its cause and the fix. Block figures come from the
 
 **First conversion began on a clock edge.** The convert testbench raised start at the same instant as a clock edge, so whether the first conversion began at 1000 ns or 1062.5 ns depended on the bridge's threshold. It began at 1000 ns, 62.5 ns before the time its comments and measure windows assumed. Start now rises in the middle of a cycle.
 
+**No faster convert run found.** Under the load of a whole CI run the convert and agree runs took up to 10.4 and 11.6 minutes. The convert deck of that run was run again by hand at tt: with KLU it took 574 s alone against 456 s with the default solver, and with reltol 1e-3 it took 338 s (three runs side by side) but five of the eight codes moved by 1 or 2. Neither was kept. ngspice lowers trtol to 1 whenever XSPICE devices are present, and an explicit trtol=7 does not stop it.
+
 ## Real-number model
 
 **The correction moves no code at the measured K.** With K = 1.0105 (k testbench, tt) the logic's code, round(32·M + K·L/2), equals the code for K = 1 for every L up to 63, because K·L/2 stays within 0.33 of L/2 whenever K lies between 1 and 1 + 1/63. The model bench therefore prints the same DNL with and without correction (0.494 LSB at tt). The code at each MSB boundary is 0.67 LSB wide even with exact capacitors, because the 11 raw decisions step in 0.505 LSB and the LSB array falls 0.17 LSB short of an MSB step. Rounding each raw step at its midpoint instead gave 0.50 LSB. The correction still matters for a larger coupling c or a drawn array whose K moves further from 1.
