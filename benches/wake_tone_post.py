@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.figures import read_figures, worst  # noqa: E402
-from measure.residue import resolve  # noqa: E402
+from measure.residue import resolve, wake_error  # noqa: E402
 from measure.weights import logic_k  # noqa: E402
 
 BURSTS = {"a": "from enable", "b": "after an enabled idle"}
@@ -27,10 +27,17 @@ def main():
     for name, conversion in resolved.items():
         print(f"fine_{name} = {conversion.fine:.3f}")
         print(f"step_{name}_mv = {1e3 * conversion.step:.4f}")
+        print(f"after_{name}_lsb = {conversion.after:.3f}")
 
+    unconverged = [name for name, conversion in resolved.items() if not conversion.converged]
+    if unconverged:
+        print("note: not converged: " + ", ".join(unconverged))
+    print(f"unconverged = {len(unconverged)}")
+
+    # conversion 2 sees the same input and slope as conversion 0
     errors = {}
     for burst in BURSTS:
-        errors[f"error_{burst}_lsb"] = abs(resolved[f"{burst}0"].fine - resolved[f"{burst}2"].fine)
+        errors[f"error_{burst}_lsb"] = wake_error(resolved[f"{burst}0"], resolved[f"{burst}2"])
         print(f"error_{burst}_lsb = {errors[f'error_{burst}_lsb']:.3f}")
     where, error = worst(errors, list(errors))
     print(f"note: the worse burst is the one {BURSTS[where[len('error_')]]}")

@@ -15,41 +15,46 @@ vinn_source vinn_ideal 0 {vcm_in-vd/2}
 rinp vinp_ideal vinp 50
 rinn vinn_ideal vinn 50
 
-* Burst A: enable at 260 ns, conversions begin at 1250, 2250 and 3250 ns.
-* Burst B: power-down from 4600 ns, enable at 6210 ns, conversions begin at 6500, 7500 and 8500 ns.
-venable enable 0 pwl(0 0 260n 0 260.1n {vdd} 4600n {vdd} 4600.1n 0 6210n 0 6210.1n {vdd})
-vstart start 0 pwl(0 0 1210n 0 1210.1n {vdd} 4200n {vdd} 4200.1n 0 6450n 0 6450.1n {vdd} 9450n {vdd} 9450.1n 0)
+* Burst A: enable at 260 ns, conversions begin at 1250, 2250 and 3250 ns, the run ends at
+* 4250 ns, and one more conversion begins from the enabled idle at 4562.5 ns, while VCM is
+* still high from the parked plates.
+* Burst B: power-down from 5650 ns, enable at 7260 ns, conversions begin at 7500, 8500 and 9500 ns.
+venable enable 0 pwl(0 0 260n 0 260.1n {vdd} 5650n {vdd} 5650.1n 0 7260n 0 7260.1n {vdd})
+vstart start 0 pwl(0 0 1210n 0 1210.1n {vdd} 4200n {vdd} 4200.1n 0 4530n 0 4530.1n {vdd} 4580n {vdd} 4580.1n 0
++ 7450n 0 7450.1n {vdd} 10450n {vdd} 10450.1n 0)
 
 .include $ROOT/benches/harness.spice
 
 .control
 set num_threads=1
 save code msb lsb valid enable vdda vref xadc.vcm xadc.topp xadc.topn vsupply#branch vreference#branch
-tran 2n 9800n uic
+tran 2n 10600n uic
 
 * waveforms for the datasheet's wake-up plot
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup_waves.txt v(enable) v(xadc.vcm) v(xadc.topp) v(xadc.topn) v(valid)
 
-* Each conversion k begins at a clock edge t0 and gives its code 1 us later. Its
-* residue is read after the first decision and just before the last one, the cycle-15
-* rising edge. The post script takes the top-node step of one output LSB from the two
-* residues of the same conversion, so it is measured in this run.
-let starts = vector(4)
+* Each conversion k begins at a clock edge t0 and gives its code 1 us later, which
+* holds until the next conversion ends or enable falls. Its residue is read after the
+* first decision and just before the last one, the cycle-15 rising edge. The post script
+* takes the top-node step of one output LSB from the two residues of the same
+* conversion, so it is measured in this run.
+let starts = vector(5)
 let starts[0] = 1250.5e-9
 let starts[1] = 3250.5e-9
-let starts[2] = 6500.5e-9
-let starts[3] = 8500.5e-9
+let starts[2] = 4563e-9
+let starts[3] = 7500.5e-9
+let starts[4] = 9500.5e-9
 let residue = v(xadc.topp) - v(xadc.topn)
 let k = 0
-foreach name 1us 1us_settled 300ns 300ns_settled
+foreach name 1us 1us_settled after_run 300ns 300ns_settled
   let t0 = starts[k]
   let t_first = t0 + 373.5e-9
   let t_last = t0 + 936e-9
   let t_valid = t0 + 990e-9
   let t_valid_end = t0 + 1060e-9
-  let t_read = t0 + 1250e-9
+  let t_read = t0 + 1050e-9
   meas tran code_k find v(code) at=$&t_read
   meas tran msb_k find v(msb) at=$&t_read
   meas tran lsb_k find v(lsb) at=$&t_read
@@ -75,8 +80,11 @@ echo "vref_v = $&reference"
 * and against a settled conversion
 meas tran vcm_a1 find v(xadc.vcm) at=1468.75n
 meas tran vcm_a3 find v(xadc.vcm) at=3468.75n
-meas tran vcm_b1 find v(xadc.vcm) at=6718.75n
-meas tran vcm_b3 find v(xadc.vcm) at=8718.75n
+meas tran vcm_b1 find v(xadc.vcm) at=7718.75n
+meas tran vcm_b3 find v(xadc.vcm) at=9718.75n
+meas tran vcm_after_run find v(xadc.vcm) at=4781.25n
+let vcm_after_run_mv = (vcm_after_run - 0.6*reference)*1e3
+echo "vcm_after_run_mv = $&vcm_after_run_mv"
 let vcm_error_1us = abs(vcm_a1 - 0.6*reference)*1e3
 let vcm_error_300ns = abs(vcm_b1 - 0.6*reference)*1e3
 let vcm_drift_1us = (vcm_a1 - vcm_a3)*1e3
@@ -93,11 +101,19 @@ meas tran reference_idle integ vreference#branch from=1250.5n to=2250.5n
 meas tran supply_run integ vsupply#branch from=2250.5n to=3250.5n
 meas tran reference_run integ vreference#branch from=2250.5n to=3250.5n
 let energy_idle = -(supply_idle*supply + reference_idle*reference)*1e12
-let energy_run = -(supply_run*supply + reference_run*reference)*1e12
+let energy_run_supply = -supply_run*supply*1e12
+let energy_run_reference = -reference_run*reference*1e12
+let energy_run = energy_run_supply + energy_run_reference
 let energy_extra = energy_idle - energy_run
 echo "energy_from_idle_pj = $&energy_idle"
 echo "energy_in_run_pj = $&energy_run"
+echo "energy_in_run_supply_pj = $&energy_run_supply"
+echo "energy_in_run_reference_pj = $&energy_run_reference"
 echo "energy_idle_extra_pj = $&energy_extra"
+
+* One conversion every microsecond, so the energy of one in a run in pJ is the
+* power of continuous conversion in uW.
+echo "power_in_run_uw = $&energy_run"
 .endc
 
 .end

@@ -97,11 +97,25 @@ def check_window(name, code, vin, vref, window=WINDOW_LSB):
     return code - designed
 
 
+def final_code(msb, lsb, k):
+    """Code of the plates after the last decision, before the logic rounds it."""
+    msb = _decisions("msb", msb, MSB_CODES)
+    lsb = _decisions("lsb", lsb, LSB_CODES)
+    return LSB_PER_UNIT * (msb + _k(k) * lsb / LSB_CODES)
+
+
+def lsb_array_step(k):
+    """One LSB-array unit in output LSB."""
+    return LSB_PER_UNIT * _k(k) / LSB_CODES
+
+
 @dataclass
 class Conversion:
     code: float  # the logic's code
     fine: float  # code resolved from the residue
     step: float  # V of top-node difference per output LSB
+    after: float  # plates after the last decision less the input, in output LSB
+    converged: bool  # after lies within one LSB-array step
 
 
 def resolve(figures, name, k, vin, vref):
@@ -119,4 +133,26 @@ def resolve(figures, name, k, vin, vref):
     code = figures[f"code_{name}"]
     check_window(f"code_{name}", code, vin, vref)
     check_window(f"fine_{name}", fine, vin, vref)
-    return Conversion(code=float(code), fine=fine, step=step)
+    after = final_code(msb, lsb, k) - fine
+    converged = abs(after) <= lsb_array_step(k)
+    return Conversion(code=float(code), fine=fine, step=step, after=after, converged=converged)
+
+
+# A wake-up code further than this from the settled code is wrong, whatever its residue says.
+CODE_TOLERANCE = 1
+
+
+def wake_error(wake, settled):
+    """Error of a wake-up conversion against a settled one, in LSB.
+
+    The fine codes cancel a wrong decision with its own residue, so they
+    stand for the conversion only when it converged and its code lies within
+    one of the settled code. Otherwise its code is compared with the settled
+    input. A settled conversion that did not converge cannot serve as the
+    reference, which raises ValueError.
+    """
+    if not settled.converged:
+        raise ValueError(f"the settled conversion did not converge (residue {settled.after:.2f} LSB)")
+    if wake.converged and abs(wake.code - settled.code) <= CODE_TOLERANCE:
+        return abs(wake.fine - settled.fine)
+    return abs(wake.code - settled.fine)

@@ -256,6 +256,16 @@ unit = "unit"
 about = "p"
 """
 
+COMPARATOR_CONFIG = """kind = "analog"
+kit = "nokit"
+[[spec]]
+name = "decision"
+figure = "comparator.decision_ns"
+max = 10
+unit = "ns"
+about = "decision"
+"""
+
 
 def make_run(tmp_path, convert_figure=0.906):
     project = tmp_path / "project"
@@ -299,6 +309,17 @@ def make_run(tmp_path, convert_figure=0.906):
     (cdac / "report.json").write_text(json.dumps({"verdict": "PASS", "checks": {"spec": {
         "items": [{"name": "lsb_parasitic", "status": "pass", "text": "0.15 unit"}],
         "figures": {"spec.lsb_parasitic": {"value": 0.15}}, "notes": []}}}))
+
+    (project / "signoff" / "comparator.toml").write_text(COMPARATOR_CONFIG)
+    comparator = build / "signoff" / "comparator"
+    (comparator / "spec" / "comparator" / "tt").mkdir(parents=True)
+    (comparator / "spec" / "comparator" / "tt" / "cells.spice").write_text(
+        "* The cells of bench comparator\n* comparator, extracted by Magic\n.subckt comparator a b\n.ends\n")
+    (comparator / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ndecision,tt,2.1,ns,layout\n")
+    (comparator / "spec" / "table.md").write_text("| Row |\n")
+    (comparator / "report.json").write_text(json.dumps({"verdict": "PASS", "checks": {"spec": {
+        "items": [{"name": "decision", "status": "pass", "text": "2.1 ns"}],
+        "figures": {"spec.decision": {"value": 2.1}}, "notes": []}}}))
     return project, build
 
 
@@ -318,6 +339,7 @@ def test_figure_rows_of_a_small_run(tmp_path):
     assert rows["noise"]["source"] == "schematic" and not rows["noise"]["locked"]
     assert rows["noise"]["status"] == "unmet"
     assert rows["lsb_parasitic"]["source"] == "extracted"
+    assert rows["decision"]["source"] == "extracted" and rows["decision"]["status"] == "met"
 
     table = "\n".join(datasheet.figure_table(rows.values()))
     assert "| `sndr_58` | specification, stretch |" in table
@@ -369,3 +391,56 @@ def test_refuses_without_run(tmp_path):
     with pytest.raises(SystemExit, match="RUN"):
         datasheet.main(["--build", str(tmp_path), "--run", " ", "--vcd", str(tmp_path / "timing.vcd"),
                         "--stage", str(tmp_path / "stage")])
+
+
+# offset from the mismatch draws and the figure of merit
+
+def add_draws(build, convert_offsets, comparator_offsets, step_mv=1.95):
+    spec = build / "signoff" / "adc" / "spec"
+    for index, offset in enumerate(convert_offsets):
+        folder = spec / "convert" / f"tt_sample_{index + 1}"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"max_error_lsb = 0.5\noffset_lsb = {offset}\n")
+    for index, offset in enumerate(comparator_offsets):
+        folder = spec / "comparator_offset" / f"tt_sample_{index + 1}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"offset_mv = {offset}\n")
+    (spec / "wakeup" / "tt").mkdir(parents=True, exist_ok=True)
+    (spec / "wakeup" / "tt" / "post.log").write_text(f"step_1us_settled_mv = {step_mv}\n")
+    (spec / "wakeup" / "tt" / "run.log").write_text("energy_in_run_pj = 30.0\n")
+
+
+def test_offset_comes_from_the_draws(tmp_path):
+    project, build = make_run(tmp_path)
+    add_draws(build, [1.0, -1.0, 3.0], [3.9, -3.9, 7.8, 0.0])
+    lines = datasheet.offset_from_draws(build)
+    converter = next(line for line in lines if line.startswith("| converter"))
+    assert "| 3 | 1.00 | 2.00 | 6.00 | LSB |" in converter
+    comparator = [line for line in lines if line.startswith("| comparator")]
+    assert "| 4 | 1.95 | " in comparator[0]
+    sigma_mv = float(comparator[0].split("|")[4])
+    assert float(comparator[1].split("|")[4]) == pytest.approx(sigma_mv / 1.95, abs=0.06)
+
+
+def test_offset_without_draws_fails(tmp_path):
+    project, build = make_run(tmp_path)
+    add_draws(build, [0.4], [3.9, -3.9])
+    with pytest.raises(DatasheetError, match="draws"):
+        datasheet.offset_from_draws(build)
+
+
+def test_figure_of_merit_from_power_in_a_run_and_the_model(tmp_path):
+    project, build = make_run(tmp_path)
+    add_draws(build, [0.0, 1.0], [1.0, 2.0])
+    values = build / "signoff" / "adc" / "spec" / "values.csv"
+    values.write_text(values.read_text() + "sndr,tt,59.78,dB,model\nsndr,ff_hot,59.0,dB,model\n")
+    text = datasheet.figure_of_merit(build)[0]
+    # ENOB 9.64, 30 pJ / 2^9.64 = 37.6 fJ
+    assert "ENOB of 9.64" in text and "38 fJ" in text
+
+
+def test_figure_of_merit_without_a_model_run_fails(tmp_path):
+    project, build = make_run(tmp_path)
+    add_draws(build, [0.0, 1.0], [1.0, 2.0])
+    with pytest.raises(DatasheetError, match="SNDR"):
+        datasheet.figure_of_merit(build)

@@ -2,20 +2,34 @@ import math
 
 import pytest
 
-from measure.residue import check_window, fine_code, first_code, resolve, step_from_residues, trial_code
+from measure.residue import (
+    Conversion,
+    check_window,
+    final_code,
+    fine_code,
+    first_code,
+    resolve,
+    step_from_residues,
+    trial_code,
+    wake_error,
+)
 
 VREF = 1.0
 K = 1.0009765625  # 1025 / 1024
 STEP = 1.95e-3  # V of top-node difference per output LSB
 
 
-def convert(code_in, k=K, step=STEP):
-    """An ideal converter: its decisions and both residues for an input of code_in."""
+def convert(code_in, k=K, step=STEP, wrong_bit=None):
+    """An ideal converter: its decisions and both residues for an input of code_in.
+
+    wrong_bit names a decision that is stored inverted, as a comparator that
+    has not settled or a logic fault would leave it.
+    """
     bits = 0
     for bit in range(10, -1, -1):
         trial = bits | (1 << bit)
         msb, lsb = trial >> 6, trial & 63
-        if plate_code(msb, lsb, k) <= code_in:
+        if (plate_code(msb, lsb, k) <= code_in) != (bit == wrong_bit):
             bits = trial
     msb, lsb = bits >> 6, bits & 63
     first = step * (first_code(msb) - code_in)
@@ -27,8 +41,8 @@ def plate_code(msb, lsb, k):
     return 32 * (msb + k * lsb / 64)
 
 
-def figures_for(code_in, name="a", **changes):
-    msb, lsb, first, last = convert(code_in)
+def figures_for(code_in, name="a", wrong_bit=None, **changes):
+    msb, lsb, first, last = convert(code_in, wrong_bit=wrong_bit)
     figures = {
         f"valid_{name}": 1.0,
         f"code_{name}": float(round(plate_code(msb, lsb, K))),
@@ -147,3 +161,78 @@ def test_resolve_fails_on_a_missing_figure():
     del figures["residue_last_a"]
     with pytest.raises(KeyError):
         resolve(figures, "a", K, vin_of(667.62), VREF)
+
+
+# wrong early decisions
+
+CODE_IN = 667.62  # 0.3137 V differential
+
+
+def resolved(code_in, wrong_bit=None):
+    return resolve(figures_for(code_in, wrong_bit=wrong_bit), "a", K, vin_of(code_in), VREF)
+
+
+def test_a_wrong_decision_is_cancelled_by_its_own_residue():
+    # this is why the fine code alone cannot judge a conversion
+    right, wrong = resolved(CODE_IN), resolved(CODE_IN, wrong_bit=5)
+    assert right.code == 668
+    assert wrong.code == 656
+    assert wrong.fine == pytest.approx(right.fine, abs=1e-6)
+
+
+def test_a_right_conversion_converges():
+    for code_in in (512.3, CODE_IN, 401.9, 17.45, 1000.8):
+        conversion = resolved(code_in)
+        assert conversion.converged
+        assert -K / 2 < conversion.after <= 1e-9
+
+
+@pytest.mark.parametrize("wrong_bit", [6, 5, 4, 2])
+def test_a_wrong_early_decision_does_not_converge(wrong_bit):
+    conversion = resolved(CODE_IN, wrong_bit=wrong_bit)
+    assert not conversion.converged
+    assert abs(conversion.after) > K / 2
+
+
+@pytest.mark.parametrize("wrong_bit", [6, 5, 4, 2])
+def test_a_wrong_early_decision_fails_the_wakeup_error(wrong_bit):
+    settled, wake = resolved(CODE_IN), resolved(CODE_IN, wrong_bit=wrong_bit)
+    assert abs(wake.fine - settled.fine) < 0.01
+    assert wake_error(wake, settled) > 1
+
+
+def test_a_late_wrong_decision_that_the_shortfall_absorbs_still_converges():
+    conversion = resolved(CODE_IN, wrong_bit=3)
+    assert conversion.converged
+    assert conversion.code == 668
+
+
+def test_final_code_weighs_the_lsb_array_by_k():
+    assert final_code(20, 0, K) == 640
+    assert final_code(20, 63, 1.0) == pytest.approx(640 + 31.5)
+    assert final_code(20, 32, 0.99) - final_code(20, 0, 0.99) == pytest.approx(16 * 0.99)
+
+
+def test_the_wakeup_error_is_the_fine_difference_when_both_converge():
+    settled, wake = resolved(CODE_IN), resolved(CODE_IN - 0.3)
+    assert wake_error(wake, settled) == pytest.approx(0.3, abs=1e-6)
+    assert wake_error(settled, wake) == pytest.approx(0.3, abs=1e-6)
+
+
+def test_a_code_two_away_counts_as_its_whole_error():
+    settled = Conversion(code=668.0, fine=667.6, step=STEP, after=-0.2, converged=True)
+    wake = Conversion(code=670.0, fine=667.7, step=STEP, after=-0.1, converged=True)
+    assert wake_error(wake, settled) == pytest.approx(2.4)
+
+
+def test_an_unconverged_wakeup_counts_as_its_code_error():
+    settled = Conversion(code=668.0, fine=667.6, step=STEP, after=-0.2, converged=True)
+    wake = Conversion(code=656.0, fine=667.6, step=STEP, after=-11.6, converged=False)
+    assert wake_error(wake, settled) == pytest.approx(11.6)
+
+
+def test_an_unconverged_settled_conversion_fails():
+    settled = Conversion(code=656.0, fine=667.6, step=STEP, after=-11.6, converged=False)
+    wake = Conversion(code=668.0, fine=667.6, step=STEP, after=-0.2, converged=True)
+    with pytest.raises(ValueError, match="settled"):
+        wake_error(wake, settled)
