@@ -1,4 +1,4 @@
-cdac: LSB-node parasitic and coupling of the drawn array from AC currents
+cdac: LSB-node parasitic, coupling and unit ratios of the drawn array from AC currents
 
 .include $ROOT/cells/cdac.spice
 
@@ -58,8 +58,9 @@ alter vtopp acmag=1
 ac lin 1 1meg 1meg
 let w = 2*pi*1e6
 let msb16 = imag(i(vp16))/w
+let msb = (imag(i(vp16)) + imag(i(vp8)) + imag(i(vp4)) + imag(i(vp2)) + imag(i(vp1)))/w
 let direct = (imag(i(vpl32)) + imag(i(vpl16)) + imag(i(vpl8)) + imag(i(vpl4)) + imag(i(vpl2)) + imag(i(vpl1)))/w
-set msb16_p = "$&msb16" direct_p = "$&direct"
+set msb16_p = "$&msb16" msb_p = "$&msb" direct_p = "$&direct"
 alter vtopp acmag=0
 
 * side N, LSB node driven
@@ -78,8 +79,9 @@ alter vtopn acmag=1
 ac lin 1 1meg 1meg
 let w = 2*pi*1e6
 let msb16 = imag(i(vn16))/w
+let msb = (imag(i(vn16)) + imag(i(vn8)) + imag(i(vn4)) + imag(i(vn2)) + imag(i(vn1)))/w
 let direct = (imag(i(vnl32)) + imag(i(vnl16)) + imag(i(vnl8)) + imag(i(vnl4)) + imag(i(vnl2)) + imag(i(vnl1)))/w
-set msb16_n = "$&msb16" direct_n = "$&direct"
+set msb16_n = "$&msb16" msb_n = "$&msb" direct_n = "$&direct"
 alter vtopn acmag=0
 
 let unit_p = $own_p/63
@@ -107,9 +109,30 @@ let unit_lsb32_ff_n = $lsb32_n/32*1e15
 let direct_units_p = $direct_p/unit_p
 let direct_units_n = $direct_n/unit_n
 
+* LSB unit and bridge against the MSB unit (all 31 MSB units of the side). The bridge is every
+* capacitance between the LSB node and the top node, so its ratio holds c as well.
+let unit_msb_p = $msb_p/31
+let unit_msb_n = $msb_n/31
+let lsb_ratio_p = unit_p/unit_msb_p
+let lsb_ratio_n = unit_n/unit_msb_n
+let bridge_ratio_p = $top_p/unit_msb_p
+let bridge_ratio_n = $top_n/unit_msb_n
+let unit_mismatch = abs(lsb_ratio_p - 1)
+if abs(lsb_ratio_n - 1) > unit_mismatch
+  let unit_mismatch = abs(lsb_ratio_n - 1)
+end
+if abs(bridge_ratio_p - 1) > unit_mismatch
+  let unit_mismatch = abs(bridge_ratio_p - 1)
+end
+if abs(bridge_ratio_n - 1) > unit_mismatch
+  let unit_mismatch = abs(bridge_ratio_n - 1)
+end
+let unit_msb_all_ff_p = unit_msb_p*1e15
+let unit_msb_all_ff_n = unit_msb_n*1e15
+
 * A unit far from 150 fF means a lost or shorted LSB array: print no figure, so that the row fails.
-if unit_ff_p < 120 or unit_ff_p > 190 or unit_ff_n < 120 or unit_ff_n > 190
-  echo "cdac: unit capacitance out of range, P $&unit_ff_p fF, N $&unit_ff_n fF"
+if unit_ff_p < 120 or unit_ff_p > 190 or unit_ff_n < 120 or unit_ff_n > 190 or unit_msb_all_ff_p < 120 or unit_msb_all_ff_p > 190 or unit_msb_all_ff_n < 120 or unit_msb_all_ff_n > 190
+  echo "cdac: unit capacitance out of range, LSB P $&unit_ff_p fF, N $&unit_ff_n fF, MSB P $&unit_msb_all_ff_p fF, N $&unit_msb_all_ff_n fF"
 else
   echo "p_units = $&p_worse"
   echo "c_units = $&c_worse"
@@ -125,6 +148,13 @@ else
   echo "unit_lsb32_ff_n = $&unit_lsb32_ff_n"
   echo "direct_units_p = $&direct_units_p"
   echo "direct_units_n = $&direct_units_n"
+  echo "unit_msb_all_ff_p = $&unit_msb_all_ff_p"
+  echo "unit_msb_all_ff_n = $&unit_msb_all_ff_n"
+  echo "lsb_ratio_p = $&lsb_ratio_p"
+  echo "lsb_ratio_n = $&lsb_ratio_n"
+  echo "bridge_ratio_p = $&bridge_ratio_p"
+  echo "bridge_ratio_n = $&bridge_ratio_n"
+  echo "unit_mismatch = $&unit_mismatch"
 end
 .endc
 

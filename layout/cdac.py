@@ -16,35 +16,45 @@ LSB = (32, 16, 8, 4, 2, 1)
 
 # grid: 28 columns (ring, P LSB block, separator, MSB block, separator, N LSB block, ring) by 10 rows
 COLUMNS, ROWS = 28, 10
-PITCH_X, PITCH_Y = 12.0, 13.2
-CHANNEL = 5.4  # room for the top-node spine between each separator and the MSB block
+PITCH_X = 12.0
+CHANNEL = 16.0  # room for the top-node spine beside each MSB block
 
-# unit cell, in um about the unit's centre; the bottom plate has a tab below for its Via4
+# Unit cell, in um about the unit's centre, for a unit whose line lies above it; the bottom plate has a
+# tab below for its Via4. A unit's value includes every metal over or beside its plates, so every unit
+# (MSB, LSB, bridge and dummy) is this one cell, and every unit's top plate leaves it the same way, by a
+# TopVia2 into the TopMetal2 line of its pair of rows.
 MIM_HALF = 5.0
 PLATE = (-5.6, -6.8, 5.6, 5.6)
 VIA_SIZE = 0.19
 VIA4_Y = -6.5
-VMIM_SIZE, VMIM_PITCH = 0.42, 1.26
-TOP_PLATE_HALF = 1.68  # small TopMetal1 plates keep the top plates' mutual coupling low
+# The top plate is the least TopMetal1 that holds the TopVia2 (TV2.c), with the Vmim under it, inside
+# the MIM at the edge under the line: Magic counts every TopMetal1 edge over a MIM to the substrate, so
+# its perimeter is the LSB node's parasitic, and no TopMetal1 lies over the bottom plate's rim.
+VMIM_SIZE = 0.42
+TOP_PLATE = (-0.95, 3.1, 0.95, MIM_HALF)
+TOPVIA2_Y = 4.05
+TIE_HALF = 0.82
 
 # Metal4 tracks under each column, Metal3 buses below the array
 TRACK_PITCH, TRACK_WIDTH = 0.9, 0.3
 BUS_TOP, BUS_PITCH, BUS_WIDTH = -8.2, 0.8, 0.4
 
-# TopMetal2 for the top nodes, kept narrower than 5 um to stay clear of the wide-line rule
-LINE_WIDTH = 3.0
-SPINE_OFFSET = 8.1  # top-node spine centre from the separator's centre
-MSB_LINE_REACH = 5.6
-
-# LSB-node TopMetal1 strips, two rows each, under 30 um so that they need no slits. Magic gives every
-# TopMetal edge 20 to 35 aF/um to the substrate whatever lies below it, so the LSB node is drawn as a
-# few strips with little edge rather than a plate a unit joined by lines.
-STRIP_OUTER, STRIP_INNER = 0.04, 0.75
+# Rows come in pairs that face each other across one TopMetal2 line. Magic gives a TopMetal edge 31 to
+# 37 aF/um to the substrate whatever lies below it, so a line shared by two rows halves the LSB node's
+# parasitic against a line a row. Covering both rows' TopVia2 makes the line 5.8 um wide, over the 5 um
+# of TM2.bR, and the lines keep 20 um apart.
+PAIR_PITCH, TAB_PITCH = 12.0, 14.4  # rows facing across a line, rows facing tab to tab
+LINE_HALF = PAIR_PITCH / 2 - (TOPVIA2_Y - 0.45 - 0.5)
+LINE_REACH = PLATE[2] + 0.4
+SPINE_HALF = 1.2
+# The top node's spine keeps 9 um from the end of the bridge's line, beyond which Magic extracts no
+# coupling, and 5 um from the MSB block.
+SPINE_OFFSET = 16.2
 
 BLOCK_ROWS = 8
-P_ROWS = (0, 3, 4, 7)  # MSB block rows of side P; side N takes the others
-# The bridge sits in the separator beside the LSB block's one empty place, so that its bottom
-# plate (the top node) has no LSB plate beside it.
+P_ROWS = (0, 1, 6, 7)  # MSB block rows of side P; side N takes the middle pairs
+# The bridge sits in the separator beside the LSB block's one empty place, so that its bottom plate
+# (the top node) has no LSB plate beside it. The empty place holds a dummy.
 BRIDGE_ROW = 5  # grid row; block rows are grid rows 1 to 8
 SEPARATORS = (9, 18)
 
@@ -54,14 +64,21 @@ def column_x(column):
 
 
 def row_y(row):
-    return PITCH_Y * row
+    """Block rows (1, 2) to (7, 8) pair up across their lines; other neighbours, ring rows too, face tab to tab."""
+    return PAIR_PITCH * (row // 2) + TAB_PITCH * ((row + 1) // 2)
+
+
+def line_y(row):
+    """Centre of the TopMetal2 line of the block pair that holds a grid row."""
+    low = row - (row + 1) % 2
+    return row_y(low) + PAIR_PITCH / 2
 
 
 def msb_weight(row, column):
     """Weight of side P's MSB unit at a block place, 0 for its dummy. Places mirrored about the centre pair up."""
-    if (row in (0, 4)) == (column % 2 == 0):
+    if (row in (0, 6)) == (column % 2 == 0):
         return 16
-    table = {(0, 1): 8, (0, 5): 8, (0, 7): 8, (3, 0): 8, (0, 3): 4, (3, 6): 4, (3, 2): 2, (3, 4): 1, (4, 3): 0}
+    table = {(0, 1): 8, (0, 5): 8, (0, 7): 8, (1, 0): 8, (0, 3): 4, (1, 6): 4, (1, 2): 2, (1, 4): 1, (6, 3): 0}
     return table.get((row, column), table.get((7 - row, 7 - column)))
 
 
@@ -95,14 +112,9 @@ class Site:
         return not self.dummy and self.bottom.startswith("top")
 
     @property
-    def lsb(self):
-        return not self.dummy and self.top.startswith("lsb")
-
-    @property
     def flipped(self):
-        """Drawn upside down: the top ring row, and the separator above the bridge, so that their straps
-        face away from the LSB node's TopMetal1."""
-        return self.row == ROWS - 1 or self.column in SEPARATORS and self.row > BRIDGE_ROW
+        """Drawn upside down: the upper row of each pair, and ring row 0, whose tabs face the block."""
+        return self.row % 2 == 0
 
 
 def lsb_columns(side):
@@ -119,7 +131,7 @@ def sites():
                 weight, place, side = msb_weight(row, column), (10 + column, 1 + row), "p"
             else:
                 # side N repeats side P's pattern on its own rows, mirrored left to right
-                twin = {1: 0, 2: 3, 5: 4, 6: 7}[row]
+                twin = {2: 0, 3: 1, 4: 6, 5: 7}[row]
                 weight, place, side = msb_weight(twin, column), (17 - column, 1 + row), "n"
             if weight:
                 grid[place] = Site(*place, f"top{side}", f"{side}{weight}")
@@ -130,8 +142,7 @@ def sites():
                 weight = lsb_weight(row, column)
                 if weight:
                     grid[grid_column, 1 + row] = Site(grid_column, 1 + row, f"lsb{side}", f"{side}l{weight}")
-                else:
-                    del grid[grid_column, 1 + row]
+                # the empty place keeps its dummy
         grid[separator, BRIDGE_ROW] = Site(separator, BRIDGE_ROW, f"lsb{side}", f"top{side}")
     return grid
 
@@ -155,29 +166,21 @@ class Drawing:
 
 
 def unit(drawing, site):
+    """One unit; a dummy's top plate is tied instead through TopMetal1 to a TopVia1 on its own tab."""
     flip = -1 if site.flipped else 1
     x, y = site.x, site.y
     left, bottom, right, top = PLATE
     drawing.box(METAL5, x + left, y + flip * bottom, x + right, y + flip * top)
     drawing.box(MIM, x - MIM_HALF, y - MIM_HALF, x + MIM_HALF, y + MIM_HALF)
-
-    # Vmim: a full array under the LSB node's TopMetal1, four vias under each small plate
-    count = 8 if site.lsb else 2
-    first = -(count - 1) * VMIM_PITCH / 2
-    for i in range(count):
-        for j in range(count):
-            drawing.square(VMIM, x + first + i * VMIM_PITCH, y + first + j * VMIM_PITCH, VMIM_SIZE)
-    if site.bridge:
-        drawing.square(TOPMETAL1, x, y, 2 * (MIM_HALF + STRIP_OUTER))
-    if site.lsb:
-        return
-
-    drawing.square(TOPMETAL1, x, y, 2 * TOP_PLATE_HALF)
+    drawing.square(VMIM, x, y + flip * TOPVIA2_Y, VMIM_SIZE)
+    left, bottom, right, top = TOP_PLATE
+    drawing.box(TOPMETAL1, x + left, y + flip * bottom, x + right, y + flip * top)
     if site.dummy:
-        drawing.box(TOPMETAL1, x - 0.82, y - flip * 7.1, x + 0.82, y - flip * TOP_PLATE_HALF)
+        # the tie reaches the middle of the tab gap, so that the ties of facing dummies join (TM1.b)
+        drawing.box(TOPMETAL1, x - TIE_HALF, y - flip * (TAB_PITCH / 2 + 0.05), x + TIE_HALF, y + flip * bottom)
         drawing.square(TOPVIA1, x, y - flip * 6.39, 0.42)
     else:
-        drawing.square(TOPVIA2, x, y, 0.9)
+        drawing.square(TOPVIA2, x, y + flip * TOPVIA2_Y, 0.9)
 
 
 def track_index(net):
@@ -226,23 +229,6 @@ def bottom_plates(drawing, grid):
     drawing.box(METAL5, column_x(0), y - 1.0, column_x(COLUMNS - 1), y + 1.0)
 
 
-def top_nodes(drawing, grid):
-    """TopMetal2 lines over each MSB row, joined by a spine a side in the channel beside the separator."""
-    reach = MSB_LINE_REACH
-    for row in range(1, 1 + BLOCK_ROWS):
-        side = next(grid[column, row].top for column in range(10, 18) if not grid[column, row].dummy)
-        if side == "topp":
-            left, right = column_x(9) + SPINE_OFFSET, column_x(17) + reach
-        else:
-            left, right = column_x(10) - reach, column_x(18) - SPINE_OFFSET
-        drawing.box(TOPMETAL2, left, row_y(row) - LINE_WIDTH / 2, right, row_y(row) + LINE_WIDTH / 2)
-
-    for side, x in (("p", column_x(9) + SPINE_OFFSET), ("n", column_x(18) - SPINE_OFFSET)):
-        top = row_y(ROWS - 1) + 6.0
-        drawing.box(TOPMETAL2, x - LINE_WIDTH / 2, row_y(1) - LINE_WIDTH / 2, x + LINE_WIDTH / 2, top)
-        drawing.label(TOPMETAL2, f"top{side}", x, top - 1.0)
-
-
 def mirrored(side, left, right):
     """x of a shape drawn for side P, taken over to side N about the array's centre line."""
     if side == "p":
@@ -251,43 +237,57 @@ def mirrored(side, left, right):
     return width - right, width - left
 
 
+def line(drawing, side, row, left, right):
+    """The line of a pair of rows, between two x of side P, drawn on the given side."""
+    low_x, high_x = mirrored(side, left, right)
+    drawing.box(TOPMETAL2, low_x, line_y(row) - LINE_HALF, high_x, line_y(row) + LINE_HALF)
+
+
+def spine(drawing, x, bottom, top, net):
+    drawing.box(TOPMETAL2, x - SPINE_HALF, bottom, x + SPINE_HALF, top)
+    drawing.label(TOPMETAL2, net, x, top - 1.0)
+
+
+def top_nodes(drawing, grid):
+    """A line over each pair of MSB rows, joined by a spine a side in the channel beside the separator."""
+    x = column_x(SEPARATORS[0]) + SPINE_OFFSET
+    lows = {"p": [], "n": []}
+    for row in range(1, 1 + BLOCK_ROWS, 2):
+        side = next(grid[column, row].top for column in range(10, 18) if not grid[column, row].dummy)[-1]
+        # side N's rows are side P's mirrored, so each line runs from its own side's spine
+        line(drawing, side, row, x, column_x(17) + LINE_REACH)
+        lows[side].append(line_y(row))
+    for side in "pn":
+        spine(drawing, mirrored(side, x, x)[0], min(lows[side]) - LINE_HALF, row_y(ROWS - 1) + 6.0, f"top{side}")
+
+
 def bridges(drawing):
-    """A tab on the bridge's bottom plate carries the top node up to its spine in the channel."""
-    x, y = column_x(SEPARATORS[0]), row_y(BRIDGE_ROW)
+    """The bridge's bottom plate (the top node) leaves as every unit's does, by a Via4 on its tab, and
+    its Metal4 runs under the channel to a via stack up to the top node's spine."""
+    x, y = column_x(SEPARATORS[0]), row_y(BRIDGE_ROW) + VIA4_Y
+    stack = x + SPINE_OFFSET
     for side in "pn":
         for layer, left, bottom, right, top in (
-                (METAL5, x + 5.6, y - 2.4, x + 8.6, y + 2.4),
-                (TOPVIA1, x + 7.99, y - 2.0, x + 8.41, y - 1.58),
-                (TOPMETAL1, x + 7.2, y - 2.5, x + 9.2, y + 2.5),
-                (TOPVIA2, x + 7.75, y + 0.6, x + 8.65, y + 1.5)):
+                (VIA4, x + 4.4, y - VIA_SIZE / 2, x + 4.4 + VIA_SIZE, y + VIA_SIZE / 2),
+                (METAL4, x + 4.25, y - TRACK_WIDTH / 2, stack + 0.25, y + TRACK_WIDTH / 2),
+                (VIA4, stack - VIA_SIZE / 2, y - VIA_SIZE / 2, stack + VIA_SIZE / 2, y + VIA_SIZE / 2),
+                (METAL5, stack - 1.0, y - 0.6, stack + 1.0, y + 1.6),
+                (TOPVIA1, stack - 0.21, y + 0.5, stack + 0.21, y + 0.92),
+                (TOPMETAL1, stack - 1.0, y - 0.6, stack + 1.0, y + 4.1),
+                (TOPVIA2, stack - 0.45, y + 2.6, stack + 0.45, y + 3.5)):
             low_x, high_x = mirrored(side, left, right)
             drawing.box(layer, low_x, bottom, high_x, top)
 
 
 def lsb_nodes(drawing):
-    """Each LSB node is a comb of TopMetal1 strips over its own block, two rows a strip, reaching
-    across the empty place to the bridge."""
-    columns = lsb_columns("p")
-    left = column_x(columns[0]) - MIM_HALF - STRIP_OUTER
-    right = column_x(columns[-1]) + MIM_HALF + STRIP_OUTER
-    boxes = []
-    for low in range(1, 1 + BLOCK_ROWS, 2):
-        high = low + 1
-        bottom = row_y(low) - MIM_HALF - (STRIP_OUTER if low == 1 else STRIP_INNER)
-        top = row_y(high) + MIM_HALF + (STRIP_OUTER if high == BLOCK_ROWS else STRIP_INNER)
-        boxes.append((left, bottom, right, top))
-    bridge = row_y(BRIDGE_ROW)
-    boxes.append((right, bridge - MIM_HALF, column_x(SEPARATORS[0]), bridge + MIM_HALF))
-
-    # the strips joined over one column, labelled there
-    middle = column_x(columns[3])
-    boxes.append((middle - 0.82, row_y(2), middle + 0.82, row_y(BLOCK_ROWS - 1)))
-
+    """A line over each pair of LSB rows, the bridge's reaching on over the empty place, joined by a
+    spine at the ring's inner edge, far from the top node."""
+    x = column_x(0) + LINE_REACH - SPINE_HALF
     for side in "pn":
-        for left_x, bottom, right_x, top in boxes:
-            low_x, high_x = mirrored(side, left_x, right_x)
-            drawing.box(TOPMETAL1, low_x, bottom, high_x, top)
-        drawing.label(TOPMETAL1, f"lsb{side}", mirrored(side, middle, middle)[0], row_y(BLOCK_ROWS))
+        for row in range(1, 1 + BLOCK_ROWS, 2):
+            end = SEPARATORS[0] if line_y(row) == line_y(BRIDGE_ROW) else lsb_columns("p")[-1]
+            line(drawing, side, row, x - SPINE_HALF, column_x(end) + LINE_REACH)
+        spine(drawing, mirrored(side, x, x)[0], line_y(1) - LINE_HALF, line_y(BLOCK_ROWS) + LINE_HALF, f"lsb{side}")
 
 
 def draw():

@@ -2,6 +2,6 @@
 // run: signoff sim signoff/adc.toml k --corner tt on the extracted cdac drawn by layout/cdac.py
 `timescale 1ns / 1ps
 package sar_k_pkg;
-  // measured K: side P 1.010522, side N 1.010403
-  localparam logic [11:0] K_FIXED = 12'd1035;
+  // measured K: side P 0.994724, side N 0.994713
+  localparam logic [11:0] K_FIXED = 12'd1019;
 endpackage
