@@ -50,17 +50,22 @@ convert: rtl gds
 clean:
 	rm -rf build
 
-# drawn cdac and the project's own rule check; PYTHON_EXE is a python with KLayout's module
+# drawn cdac and comparator, and the project's own rule check; PYTHON_EXE is a python with KLayout's module.
+# The comparator places the kit's PCells, which load only in KLayout itself.
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT ?= klayout
+KLAYOUT_TECH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: gds rules
 
 gds:
 	@"$(KLAYOUT_PYTHON)" -c "import klayout.db" 2>/dev/null || { echo "gds: no python with klayout.db (PYTHON_EXE='$(KLAYOUT_PYTHON)')" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/cdac.py build/gds/cdac.gds
+	KLAYOUT_PATH="$(KLAYOUT_TECH)" $(KLAYOUT) -zz -r layout/comparator.py -rd output=build/gds/comparator.gds
 
 rules: gds
 	$(KLAYOUT_PYTHON) layout/rules.py build/gds/cdac.gds
+	$(KLAYOUT_PYTHON) layout/rules.py build/gds/comparator.gds
 
 # Block testbenches at the crossings of the specification's ranges, outside CI.
 # Each block's shortest testbench runs once at each crossing corner, and the

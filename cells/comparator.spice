@@ -12,6 +12,8 @@ xm_clock_p clock clock_b vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6
 xm_tail tail clock vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ keeps the tail near vssa so the pair has headroom at VCM - 10 mV
 xm_input_p drain_p inp tail vssa sg13_lv_nmos w=4u l=0.4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ long channel for offset, 1/f noise and a lower threshold
 xm_input_n drain_n inn tail vssa sg13_lv_nmos w=4u l=0.4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ matches xm_input_p
+xm_input_dummy_left tail vssa tail vssa sg13_lv_nmos w=1u l=0.4u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ end finger of the drawn pair, shorted
+xm_input_dummy_right tail vssa tail vssa sg13_lv_nmos w=1u l=0.4u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ end finger of the drawn pair, shorted
 
 * integration capacitors
 * We load the pair's drains on purpose. The longer integration raises the gain ahead of the latch and so lowers the input-referred noise, for about three times the energy of a bare latch.
