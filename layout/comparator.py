@@ -186,7 +186,9 @@ def stack():
         ("channel", "clock_low", ["vssa", "clock"]),
         # Tail at the bottom, so the clock's track and gate pads lie two rows away from the input gates.
         ("row", Row("tail", [nmos("xm_tail", 2, 0.13, ["vssa", "tail", "vssa"], ["clock", "clock"], 0)], "bottom")),
-        ("channel", "input", ["tail", "vssa", "inp", "inn"]),
+        # Each differential pair of tracks lies between two tracks of one quiet net, so that both of its
+        # nets see the same neighbours.
+        ("channel", "input", ["tail", "vssa", "inp", "inn", "vssa"]),
         # Input pair: four 1 um fingers a side in the order A A B B B B A A, so both drains have two inner
         # diffusions of the same size and the pair shares one centroid; a dummy finger at each end is shorted
         # to the tail.
@@ -195,16 +197,15 @@ def stack():
                                    "drain_p", "tail", "tail"],
                                   ["vssa", "inp", "inp", "inn", "inn", "inn", "inn", "inp", "inp", "vssa"], 0)],
                         "bottom")),
-        # The pair's drains take the lower tracks and the latch's the upper ones, so their stubs never meet.
-        ("channel", "drain", ["tail", "drain_p", "drain_n", "latch_p", "latch_n", "drain_p", "drain_n"]),
+        ("channel", "drain", ["tail", "vssa", "drain_n", "drain_p", "vssa", "latch_p", "latch_n", "vssa"]),
         ("row", Row("latch_nmos", mirrored([nmos("xm_latch_p_n", 1, 0.13, ["latch_p", "drain_p"], ["latch_n"],
                                                  -1.2)]), "top")),
-        ("channel", "latch_gate", ["latch_p", "latch_n", "clock"]),
+        ("channel", "latch_gate", ["vssa", "latch_n", "latch_p", "vssa", "clock"]),
         ("row", Row("latch_pmos", mirrored([
             pmos("xm_latch_p_p", 1, 0.13, ["vdda", "latch_p"], ["latch_n"], -1.2),
             pmos("xm_reset_latch_p", 0.5, 0.13, ["vdda", "latch_p"], ["clock"], -2.8),
             pmos("xm_reset_drain_p", 0.5, 0.13, ["vdda", "drain_p"], ["clock"], -4.4)]), "bottom")),
-        ("channel", "latch_drain", ["drain_p", "drain_n", "latch_p", "latch_n", "vdda"]),
+        ("channel", "latch_drain", ["vdda", "drain_p", "drain_n", "vdda", "latch_p", "latch_n", "vdda"]),
         ("tap", "well", "ntap1", "vdda"),
         ("channel", "logic_high", ["vdda", "set", "q_b_stack", "q_b", "out", "clock_b", "clock", "q", "q_stack",
                                    "reset"]),
@@ -236,32 +237,40 @@ def stack():
     ]
 
 
-# Metal4 lines joining tracks of one net in several channels: net, x, channels
+# Metal4 lines joining tracks of one net in several channels: net, x, channels. The lines of a
+# differential pair are mirror images and reach over the same height, so that every track they cross
+# couples to both alike.
 CAP_INNER = 6.5  # inner edge of each capacitor's Metal5 plate
 TAB_X = 5.8  # TopVia1 of the capacitor's top plate, on its drain's Metal4 line
 SUPPLY_X = 10.6  # ground lines under the capacitors' plates, which they tie down
-LATCH_X = 0.6
+LATCH_X = 1.8
+LOGIC_LATCH_X = 8.4  # out to the set and reset inverters, clear of the logic's own wiring
 JUMPERS = [
     ("clock", 0.0, ["clock_low", "latch_gate", "logic_high", "logic_low"]),
     ("drain_p", -TAB_X, ["drain", "latch_drain"]),
     ("drain_n", TAB_X, ["drain", "latch_drain"]),
-    ("latch_p", -LATCH_X, ["drain", "latch_gate", "latch_drain", "logic_gate"]),
-    ("latch_n", LATCH_X, ["drain", "latch_gate", "latch_drain", "logic_gate"]),
+    ("latch_p", -LATCH_X, ["drain", "latch_gate", "latch_drain"]),
+    ("latch_n", LATCH_X, ["drain", "latch_gate", "latch_drain"]),
+    ("latch_p", -LOGIC_LATCH_X, ["latch_drain", "logic_gate"]),
+    ("latch_n", LOGIC_LATCH_X, ["latch_drain", "logic_gate"]),
     ("tail", -3.0, ["input", "drain"]),
     ("tail", 3.0, ["input", "drain"]),
-    ("vssa", -SUPPLY_X, ["clock_low", "input", "logic_low"]),
-    ("vssa", SUPPLY_X, ["clock_low", "input", "logic_low"]),
+    ("vssa", -SUPPLY_X, ["clock_low", "input", "drain", "latch_gate", "logic_low"]),
+    ("vssa", SUPPLY_X, ["clock_low", "input", "drain", "latch_gate", "logic_low"]),
+    ("vdda", -9.6, ["latch_drain", "logic_high"]),
+    ("vdda", 9.6, ["latch_drain", "logic_high"]),
     ("set", column_x(0) + 0.6, ["logic_high", "logic_gate", "logic_low"]),
     ("q_b", column_x(2) + 0.6, ["logic_high", "logic_gate", "logic_low"]),
     ("out", column_x(3) + 0.6, ["logic_high", "logic_low"]),
-    ("clock_b", column_x(4) - 0.6, ["logic_high", "logic_gate", "logic_low"]),
+    ("clock_b", -5.0, ["logic_high", "logic_gate", "logic_low"]),
     ("q", column_x(7) - 0.6, ["logic_high", "logic_gate", "logic_low"]),
     ("reset", column_x(9) - 0.6, ["logic_high", "logic_gate", "logic_low"]),
 ]
+PAIRS = {"drain_p": "drain_n", "latch_p": "latch_n", "set": "reset", "q_b": "q"}
 
 # tracks carried further than their pins, so that each side's wiring is the other's mirror image
-EXTENSIONS = {("drain", "drain_p"): [3.2], ("drain", "drain_n"): [-3.2], ("latch_gate", "latch_p"): [-1.2],
-              ("latch_gate", "latch_n"): [1.2], ("input", "inp"): [-3.2, 3.2], ("input", "inn"): [-3.2, 3.2]}
+EXTENSIONS = {("drain", "drain_p"): [3.2], ("drain", "drain_n"): [-3.2], ("input", "inp"): [-3.2, 3.2],
+              ("input", "inn"): [-3.2, 3.2]}
 
 TAP_HALF = 11.0  # taps span the block
 TAP_PINS = [-9.5, -5.4, 5.4, 9.5]
@@ -317,13 +326,25 @@ def build():
         track_y = min(candidates, key=lambda candidate: abs(candidate - pin_y))
         drawing.box("metal2", x - STUB / 2, min(pin_y, track_y) - 0.145, x + STUB / 2, max(pin_y, track_y) + 0.145,
                     net)
-        drawing.square("via2", x, track_y, VIA)
-        spans.setdefault((channel, track_y), []).append(x)
+        landed = spans.setdefault((channel, track_y), [])
+        near = [other for other in landed if abs(other - x) < 0.45]
+        if near:
+            # two stubs side by side share the first one's via
+            drawing.box("metal2", min(x, near[0]) - STUB / 2, track_y - 0.145, max(x, near[0]) + STUB / 2,
+                        track_y + 0.145, net)
+        else:
+            drawing.square("via2", x, track_y, VIA)
+        landed.append(x)
 
     # Metal4 lines, with Via3 on every track of their net that they cross
+    def reach(net, x, names):
+        return [track_y for name in names for track_net, track_y in channels[name] if track_net == net]
+
     for net, x, names in JUMPERS:
-        ys = [track_y for name in names for track_net, track_y in channels[name] if track_net == net]
-        drawing.box("metal4", x - JUMPER / 2, min(ys) - 0.15, x + JUMPER / 2, max(ys) + 0.15, net)
+        ys = reach(net, x, names)
+        twin = PAIRS.get(net) or next((key for key, value in PAIRS.items() if value == net), None)
+        span = ys + (reach(twin, -x, names) if twin else [])
+        drawing.box("metal4", x - JUMPER / 2, min(span) - 0.15, x + JUMPER / 2, max(span) + 0.15, net)
         for track_y in ys:
             drawing.square("via3", x, track_y, VIA)
             spans.setdefault((names[0], track_y), [])
