@@ -22,6 +22,19 @@ xload_n load_out out 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1
 xload_p load_out out vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 cwire out 0 10f
 
+* the same with the input reversed, for the integration gain
+* Taking the gain from the two signs cancels any offset of the block from the drains' difference.
+vinp_reversed reversed_source_p 0 0.59975
+vinn_reversed reversed_source_n 0 0.60025
+xr_reversed_p reversed_source_p reversed_inp 0 rppd w=10u l=1.7u
+xr_reversed_n reversed_source_n reversed_inn 0 rppd w=10u l=1.7u
+creversed_top_p reversed_inp 0 4.7p
+creversed_top_n reversed_inn 0 4.7p
+xreversed reversed_inp reversed_inn clk reversed_out vdda 0 comparator
+xreversed_load_n reversed_load_out reversed_out 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xreversed_load_p reversed_load_out reversed_out vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+creversed_wire reversed_out 0 10f
+
 * frozen copy: clock high, latch nodes held at the supply
 * The drains are held at their mid-integration level, which the transient sets below. The output is the
 * difference of the two hold currents, so the input-referred density does not depend on the 10 kohm scale.
@@ -47,7 +60,8 @@ btemperature temperature 0 v=temper
 
 .control
 set num_threads=1
-save v(clk) v(xdut.drain_p) v(xdut.drain_n) v(xdut.latch_p) v(xdut.latch_n) v(vdda)
+save v(clk) v(xdut.drain_p) v(xdut.drain_n) v(xdut.latch_p) v(xdut.latch_n) v(vdda) v(inp) v(inn)
++ v(xreversed.drain_p) v(xreversed.drain_n) v(reversed_inp) v(reversed_inn)
 tran 5p 160n 0 20p
 
 * integration time at the third clock edge
@@ -72,6 +86,22 @@ let integration_ns = (t_end - t_start)*1e9
 let timing_ok = (t_clock gt 0) and (t_start gt t_clock) and (t_end gt t_start) and (t_end lt t_clock + 3e-9)
 let timing_ok = timing_ok and (hold_level gt 0) and (hold_level lt supply)
 
+* integration gain: the drains' difference at the end of T over the input, from both signs
+let drain_difference = v(xdut.drain_n) - v(xdut.drain_p)
+let reversed_difference = v(xreversed.drain_n) - v(xreversed.drain_p)
+let input_difference = v(inp) - v(inn)
+let reversed_input = v(reversed_inp) - v(reversed_inn)
+let forward = 0
+let reversed = 0
+let forward_input = 0
+let backward_input = 0
+meas tran forward find drain_difference at=$&t_end
+meas tran reversed find reversed_difference at=$&t_end
+meas tran forward_input find input_difference at=$&t_clock
+meas tran backward_input find reversed_input at=$&t_clock
+let gain = (forward - reversed)/(forward_input - backward_input)
+let gain_ok = (forward gt 0) and (reversed lt 0) and (forward_input gt 0) and (backward_input lt 0) and (gain gt 1)
+
 * frozen operating point
 alter vhold_p dc = $&hold_level
 alter vhold_n dc = $&hold_level
@@ -80,6 +110,18 @@ op
 let resistance = v(probe)/1e-3
 let kelvin = v(temperature) + 273.15
 let pair_current_ua = -i(vhold_p)*1e6
+
+* drain capacitance for the reset kT/C, from the frozen drain's susceptance at 1 MHz
+* The precharge switch opens as the clock rises and leaves kT/C on each drain, a difference that the
+* integration does not remove, so it goes to the input through the gain measured above. The AC run
+* comes before .noise, which takes the next AC plot's name for itself.
+alter @vdiff[acmag] = 0
+alter @vhold_p[acmag] = 1
+ac lin 1 1e6 1e6
+let drain_ff = abs(imag(i(vhold_p)))/(2*pi*1e6)*1e15
+let capacitance_ok = (drain_ff gt 50) and (drain_ff lt 200)
+alter @vhold_p[acmag] = 0
+alter @vdiff[acmag] = 1
 
 * white input-referred density S, the floor between flicker noise and the input network
 noise v(sense_p,sense_n) vdiff dec 20 1e6 1e10 1
@@ -113,11 +155,17 @@ echo "floor_mhz = $&floor_mhz"
 echo "rppd_noise_ratio = $&rppd_ratio"
 echo "pair_share = $&pair_share"
 echo "density_v2hz = $&s"
-if tran1.timing_ok and noise_ok
-  let sigma_mv = sqrt(s/(2*tran1.integration_ns*1e-9))*1e3
+echo "integration_gain = $&tran1.gain"
+echo "drain_ff = $&ac1.drain_ff"
+if tran1.timing_ok and noise_ok and tran1.gain_ok and ac1.capacitance_ok
+  let white_mv = sqrt(s/(2*tran1.integration_ns*1e-9))*1e3
+  let reset_mv = sqrt(2*1.380649e-23*op1.kelvin/(ac1.drain_ff*1e-15))/tran1.gain*1e3
+  let sigma_mv = sqrt(white_mv^2 + reset_mv^2)
+  echo "white_mv = $&white_mv"
+  echo "reset_mv = $&reset_mv"
   echo "sigma_mv = $&sigma_mv"
 else
-  echo "no sigma_mv: a timing measure or a noise check failed"
+  echo "no sigma_mv: a timing, gain, capacitance or noise check failed"
 end
 .endc
 
