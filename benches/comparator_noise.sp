@@ -129,7 +129,6 @@ setplot noise1
 let density = inoise_spectrum^2
 let gain2 = onoise_spectrum^2/density
 let rppd_part = (onoise_n.xr_frozen_p.nr1^2 + onoise_n.xr_frozen_n.nr1^2)/gain2
-let pair_part = (onoise_n.xfrozen.xm_input_p.nsg13_lv_nmos^2 + onoise_n.xfrozen.xm_input_n.nsg13_lv_nmos^2)/gain2
 let floor = vecmin(density)
 let last = length(density) - 1
 let index = -1
@@ -141,19 +140,20 @@ while k le last
   let k = k + 1
 end
 
-* the two rppd must give 4kTR each, and the input pair most of S
+* the two rppd must give 4kTR each, and the comparator most of S
+* The extracted netlist renames its devices, so the share is the block's as a whole, not the pair's.
 let s = density[index]
 let floor_mhz = frequency[index]/1e6
 let rppd_ratio = rppd_part[index]/(2*4*1.380649e-23*op1.kelvin*op1.resistance)
-let pair_share = pair_part[index]/s
-let noise_ok = (index gt 0) and (index lt last) and (rppd_ratio gt 0.9) and (rppd_ratio lt 1.1) and (pair_share gt 0.5)
+let block_share = 1 - rppd_part[index]/s
+let noise_ok = (index gt 0) and (index lt last) and (rppd_ratio gt 0.9) and (rppd_ratio lt 1.1) and (block_share gt 0.5)
 
 echo "integration_ns = $&tran1.integration_ns"
 echo "hold_v = $&tran1.hold_level"
 echo "pair_current_ua = $&op1.pair_current_ua"
 echo "floor_mhz = $&floor_mhz"
 echo "rppd_noise_ratio = $&rppd_ratio"
-echo "pair_share = $&pair_share"
+echo "block_share = $&block_share"
 echo "density_v2hz = $&s"
 echo "integration_gain = $&tran1.gain"
 echo "drain_ff = $&ac1.drain_ff"

@@ -51,23 +51,18 @@ class Drawing:
         shapes = self.cell.shapes(self.layout.layer(LAYERS[layer][0], LABEL))
         shapes.insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
-    def pcell(self, name, x, y, **parameters):
+    def pcell(self, name, **parameters):
         cell = self.layout.create_cell(name, "SG13_dev", parameters)
         if cell is None:
             sys.exit(f"comparator: the kit's PCell library gives no {name}; run in KLayout with KLAYOUT_PATH set")
-        self.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
         return cell
+
+    def place(self, cell, x, y):
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
 
     def shapes_of(self, cell, layer):
         return sorted((shape.dbbox() for shape in cell.each_shape(self.layout.layer(*LAYERS[layer]))
                        if not shape.is_text()), key=lambda box: (box.left, box.bottom))
-
-    def via_stack(self, x, y, low, high, net):
-        """Vias from Metal{low} up to Metal{high} at one place, with landing pads."""
-        for level in range(low, high):
-            self.square(f"via{level}", x, y, VIA)
-            for metal in (level, level + 1):
-                self.square(f"metal{metal}", x, y, VIA + 0.1, net)
 
     def short_check(self):
         """Unrelated nets on one metal closer than its spacing; the kit's deck and LVS have the last word."""
@@ -87,10 +82,11 @@ class Drawing:
 class Device:
     """One PCell, its diffusion nets left to right and its gate nets, with the gate contacted on one side."""
 
-    def __init__(self, name, kind, w, l, diffusions, gates, x, gate_side):
+    def __init__(self, name, kind, w, l, diffusions, gates, x):
         self.name, self.kind, self.w, self.l = name, kind, w, l
         self.diffusions, self.gates = diffusions, gates
-        self.x, self.gate_side = x, gate_side  # x is the active's centre
+        self.x = x  # the active's centre
+        self.gate_side = None  # set by its row
 
     @property
     def fingers(self):
@@ -114,11 +110,10 @@ def place_device(drawing, device, gate_edge, far_edge, gate_channel, diffusion_c
     finger = device.w / device.fingers
     up = 1 if device.gate_side == "bottom" else -1  # from the gate edge into the active
     bottom = gate_edge if up == 1 else gate_edge - finger
-    probe = drawing.layout.create_cell(device.kind, "SG13_dev", {"w": f"{device.w}u", "l": f"{device.l}u",
-                                                                "ng": device.fingers})
-    width = max(box.right for box in drawing.shapes_of(probe, "active"))
+    cell = drawing.pcell(device.kind, w=f"{device.w}u", l=f"{device.l}u", ng=device.fingers)
+    width = max(box.right for box in drawing.shapes_of(cell, "active"))
     left = device.x - width / 2
-    cell = drawing.pcell(device.kind, left, bottom, w=f"{device.w}u", l=f"{device.l}u", ng=device.fingers)
+    drawing.place(cell, left, bottom)
 
     # the PMOS PCell draws some shapes twice
     gates = sorted({box.moved(left, bottom) for box in drawing.shapes_of(cell, "poly")}, key=lambda box: box.left)
@@ -158,20 +153,22 @@ def mirrored(devices):
     for device in devices:
         twin = Device(device.name.replace("_p_", "_n_").replace("_p", "_n"), device.kind, device.w, device.l,
                       [swap.get(net, net) for net in reversed(device.diffusions)],
-                      [swap.get(net, net) for net in reversed(device.gates)], -device.x, device.gate_side)
+                      [swap.get(net, net) for net in reversed(device.gates)], -device.x)
         both.append(twin)
     return both
 
 
 def nmos(name, w, l, diffusions, gates, x):
-    return Device(name, "nmos", w, l, diffusions, gates, x, None)
+    return Device(name, "nmos", w, l, diffusions, gates, x)
 
 
 def pmos(name, w, l, diffusions, gates, x):
-    return Device(name, "pmos", w, l, diffusions, gates, x, None)
+    return Device(name, "pmos", w, l, diffusions, gates, x)
 
 
-# Digital columns at this pitch; the clock buffer sits in the middle two, beside the clock's centre line.
+# Logic columns at this pitch, each PMOS over its NMOS on one gate track. The set and reset inverters
+# take the two end columns, mirrored, so that both latch nodes carry the same load; the clock buffer
+# takes the middle two, beside the clock's line.
 COLUMN = 1.8
 
 
@@ -197,15 +194,17 @@ def stack():
                                    "drain_p", "tail", "tail"],
                                   ["vssa", "inp", "inp", "inn", "inn", "inn", "inn", "inp", "inp", "vssa"], 0)],
                         "bottom")),
-        ("channel", "drain", ["tail", "vssa", "drain_n", "drain_p", "vssa", "latch_p", "latch_n", "vssa"]),
+        ("channel", "drain", ["tail", "vssa", "drain_p", "drain_n", "vssa", "latch_p", "latch_n", "vssa"]),
+        # Latch NMOS under the latch PMOS of the same side, so that both gates of a side land on one stub,
+        # and with their drain stubs over the pair's tail diffusions, whose stubs stop lower.
         ("row", Row("latch_nmos", mirrored([nmos("xm_latch_p_n", 1, 0.13, ["latch_p", "drain_p"], ["latch_n"],
-                                                 -1.2)]), "top")),
+                                                 -1.82)]), "top")),
         ("channel", "latch_gate", ["vssa", "latch_n", "latch_p", "vssa", "clock"]),
         ("row", Row("latch_pmos", mirrored([
-            pmos("xm_latch_p_p", 1, 0.13, ["vdda", "latch_p"], ["latch_n"], -1.2),
-            pmos("xm_reset_latch_p", 0.5, 0.13, ["vdda", "latch_p"], ["clock"], -2.8),
-            pmos("xm_reset_drain_p", 0.5, 0.13, ["vdda", "drain_p"], ["clock"], -4.4)]), "bottom")),
-        ("channel", "latch_drain", ["vdda", "drain_p", "drain_n", "vdda", "latch_p", "latch_n", "vdda"]),
+            pmos("xm_latch_p_p", 1, 0.13, ["vdda", "latch_p"], ["latch_n"], -1.82),
+            pmos("xm_reset_latch_p", 0.5, 0.13, ["vdda", "latch_p"], ["clock"], -3.42),
+            pmos("xm_reset_drain_p", 0.5, 0.13, ["vdda", "drain_p"], ["clock"], -5.02)]), "bottom")),
+        ("channel", "latch_drain", ["vdda", "drain_n", "drain_p", "vdda", "latch_p", "latch_n", "vdda"]),
         ("tap", "well", "ntap1", "vdda"),
         ("channel", "logic_high", ["vdda", "set", "q_b_stack", "q_b", "out", "clock_b", "clock", "q", "q_stack",
                                    "reset"]),
@@ -246,6 +245,7 @@ SUPPLY_X = 10.6  # ground lines under the capacitors' plates, which they tie dow
 LATCH_X = 1.8
 LOGIC_LATCH_X = 8.4  # out to the set and reset inverters, clear of the logic's own wiring
 JUMPERS = [
+    # the clock on the centre line, where it couples to both halves alike
     ("clock", 0.0, ["clock_low", "latch_gate", "logic_high", "logic_low"]),
     ("drain_p", -TAB_X, ["drain", "latch_drain"]),
     ("drain_n", TAB_X, ["drain", "latch_drain"]),
@@ -266,7 +266,10 @@ JUMPERS = [
     ("q", column_x(7) - 0.6, ["logic_high", "logic_gate", "logic_low"]),
     ("reset", column_x(9) - 0.6, ["logic_high", "logic_gate", "logic_low"]),
 ]
-PAIRS = {"drain_p": "drain_n", "latch_p": "latch_n", "set": "reset", "q_b": "q"}
+PAIRS = {"drain_p": "drain_n", "latch_p": "latch_n", "inp": "inn", "set": "reset", "q_b": "q"}
+
+# nets whose stubs are drawn to equal length on both sides
+BALANCED = {"drain_p", "drain_n", "latch_p", "latch_n", "inp", "inn"}
 
 # tracks carried further than their pins, so that each side's wiring is the other's mirror image
 EXTENSIONS = {("drain", "drain_p"): [3.2], ("drain", "drain_n"): [-3.2], ("input", "inp"): [-3.2, 3.2],
@@ -276,6 +279,10 @@ TAP_HALF = 11.0  # taps span the block
 TAP_PINS = [-9.5, -5.4, 5.4, 9.5]
 PORTS = {"inp": ("input", -2.0), "inn": ("input", 2.0), "clk": ("logic_gate", column_x(4)),
          "out": ("logic_low", column_x(3) + 0.4), "vdda": ("latch_drain", -8.0), "vssa": ("clock_low", -8.0)}
+
+
+def twin_of(net):
+    return PAIRS.get(net) or next((key for key, value in PAIRS.items() if value == net), None)
 
 
 def build():
@@ -293,7 +300,7 @@ def build():
         elif item[0] == "tap":
             _, name, kind, net = item
             height = 1.0 if kind == "ntap1" else 0.78
-            drawing.pcell(kind, -TAP_HALF, y - height / 2, w=f"{2 * TAP_HALF}u", l=f"{height}u")
+            drawing.place(drawing.pcell(kind, w=f"{2 * TAP_HALF}u", l=f"{height}u"), -TAP_HALF, y - height / 2)
             drawing.box("metal1", -TAP_HALF + 0.2, y - 0.2, TAP_HALF - 0.2, y + 0.2, net)
             for x in TAP_PINS:
                 drawing.square("via1", x, y, VIA)
@@ -324,7 +331,15 @@ def build():
         if not candidates:
             sys.exit(f"comparator: channel {channel} has no track for {net}")
         track_y = min(candidates, key=lambda candidate: abs(candidate - pin_y))
-        drawing.box("metal2", x - STUB / 2, min(pin_y, track_y) - 0.145, x + STUB / 2, max(pin_y, track_y) + 0.145,
+        # A stub of a differential net reaches as far as its twin's track too, so that both nets of the
+        # pair have the same stub lengths and cross the same tracks.
+        reach_y = track_y
+        twin = twin_of(net)
+        twins = [twin_y for twin_net, twin_y in channels[channel] if twin_net == twin]
+        if twins and net in BALANCED:
+            twin_y = min(twins, key=lambda candidate: abs(candidate - pin_y))
+            reach_y = max(track_y, twin_y, key=lambda candidate: abs(candidate - pin_y))
+        drawing.box("metal2", x - STUB / 2, min(pin_y, reach_y) - 0.145, x + STUB / 2, max(pin_y, reach_y) + 0.145,
                     net)
         landed = spans.setdefault((channel, track_y), [])
         near = [other for other in landed if abs(other - x) < 0.45]
@@ -342,7 +357,7 @@ def build():
 
     for net, x, names in JUMPERS:
         ys = reach(net, x, names)
-        twin = PAIRS.get(net) or next((key for key, value in PAIRS.items() if value == net), None)
+        twin = twin_of(net)
         span = ys + (reach(twin, -x, names) if twin else [])
         drawing.box("metal4", x - JUMPER / 2, min(span) - 0.15, x + JUMPER / 2, max(span) + 0.15, net)
         for track_y in ys:
@@ -384,7 +399,7 @@ def capacitors(drawing, channels):
     for side, sign in (("p", -1), ("n", 1)):
         inner = sign * (CAP_INNER + 0.6)
         left = inner if sign > 0 else inner - size
-        drawing.pcell("cmim", left, tab_y - size / 2, w=f"{size}u", l=f"{size}u")
+        drawing.place(drawing.pcell("cmim", w=f"{size}u", l=f"{size}u"), left, tab_y - size / 2)
         net = f"drain_{side}"
         tab_x = sign * TAB_X
         drawing.box("topmetal1", inner + sign * 1.0, tab_y - 0.9, tab_x - sign * 0.8, tab_y + 0.9)

@@ -2,6 +2,8 @@
 """Render a GDS to a PNG with KLayout's own layout view and the kit's layer colours."""
 
 # doc/cdac_layout.png is made by: $PYTHON_EXE layout/picture.py build/gds/cdac.gds doc/cdac_layout.png
+# doc/comparator_layout.png by: $PYTHON_EXE layout/picture.py build/gds/comparator.gds doc/comparator_layout.png \
+#     --layers 1/0,5/0,8/0,10/0,30/0,50/0,36/0 --width 900
 
 import argparse
 import os
@@ -21,7 +23,14 @@ def main(argv=None):
     parser.add_argument("gds", type=Path)
     parser.add_argument("png", type=Path)
     parser.add_argument("--width", type=int, default=1400)
+    parser.add_argument("--layers", help="layer/datatype pairs to show, with commas between them")
     args = parser.parse_args(argv)
+    shown = SHOWN
+    if args.layers:
+        try:
+            shown = {tuple(int(part) for part in pair.split("/")) for pair in args.layers.split(",")}
+        except ValueError:
+            sys.exit(f"picture: cannot read the layers '{args.layers}'")
 
     if not args.gds.is_file():
         sys.exit(f"picture: no layout at {args.gds}")
@@ -37,7 +46,7 @@ def main(argv=None):
     layers = view.begin_layers()
     while not layers.at_end():
         node = layers.current()
-        node.visible = (node.source_layer, node.source_datatype) in SHOWN
+        node.visible = (node.source_layer, node.source_datatype) in shown
         layers.next()
 
     view.max_hier()
