@@ -61,9 +61,10 @@ while k < cycles
     let missing = missing + 1
   end
   let t_read = t_clock + 31.2e-9
+  * -1 marks a measure that found nothing; the extracted output can read a little below ground.
   let level = -1
   meas tran level find v(out) at=$&t_read
-  if level lt 0
+  if level lt -0.5
     let missing = missing + 1
   end
   let decided = level gt half

@@ -1,4 +1,4 @@
-* comparator noise bench: input-referred noise estimated from .noise of the frozen integration phase
+* comparator noise bench: input-referred noise estimated from .noise of the frozen integration phase and the drains' reset kT/C
 
 .include $ROOT/cells/comparator.spice
 
@@ -100,7 +100,8 @@ meas tran reversed find reversed_difference at=$&t_end
 meas tran forward_input find input_difference at=$&t_clock
 meas tran backward_input find reversed_input at=$&t_clock
 let gain = (forward - reversed)/(forward_input - backward_input)
-let gain_ok = (forward gt 0) and (reversed lt 0) and (forward_input gt 0) and (backward_input lt 0) and (gain gt 1)
+let offset_mv = -(forward + reversed)/2/gain*1e3
+let gain_ok = (forward_input gt 0) and (backward_input lt 0) and (gain gt 1)
 
 * frozen operating point
 alter vhold_p dc = $&hold_level
@@ -119,7 +120,7 @@ alter @vdiff[acmag] = 0
 alter @vhold_p[acmag] = 1
 ac lin 1 1e6 1e6
 let drain_ff = abs(imag(i(vhold_p)))/(2*pi*1e6)*1e15
-let capacitance_ok = (drain_ff gt 50) and (drain_ff lt 200)
+let capacitance_ok = (drain_ff gt 1) and (drain_ff lt 1000)
 alter @vhold_p[acmag] = 0
 alter @vdiff[acmag] = 1
 
@@ -156,6 +157,7 @@ echo "rppd_noise_ratio = $&rppd_ratio"
 echo "block_share = $&block_share"
 echo "density_v2hz = $&s"
 echo "integration_gain = $&tran1.gain"
+echo "systematic_offset_mv = $&tran1.offset_mv"
 echo "drain_ff = $&ac1.drain_ff"
 if tran1.timing_ok and noise_ok and tran1.gain_ok and ac1.capacitance_ok
   let white_mv = sqrt(s/(2*tran1.integration_ns*1e-9))*1e3

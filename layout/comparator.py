@@ -30,6 +30,12 @@ GATE_PIN = 0.38  # contact centre beyond the active edge, clear of the drain and
 DIFFUSION_PIN = 0.45
 
 
+def fail(message):
+    # KLayout drops the text of sys.exit and returns 0 for it, so print and give a number.
+    print(f"comparator: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
 class Drawing:
     def __init__(self):
         self.layout = db.Layout()
@@ -54,7 +60,7 @@ class Drawing:
     def pcell(self, name, **parameters):
         cell = self.layout.create_cell(name, "SG13_dev", parameters)
         if cell is None:
-            sys.exit(f"comparator: the kit's PCell library gives no {name}; run in KLayout with KLAYOUT_PATH set")
+            fail(f"the kit's PCell library gives no {name}; run in KLayout with KLAYOUT_PATH set")
         return cell
 
     def place(self, cell, x, y):
@@ -280,6 +286,10 @@ TAP_PINS = [-9.5, -5.4, 5.4, 9.5]
 PORTS = {"inp": ("input", -2.0), "inn": ("input", 2.0), "clk": ("logic_gate", column_x(4)),
          "out": ("logic_low", column_x(3) + 0.4), "vdda": ("latch_drain", -8.0), "vssa": ("clock_low", -8.0)}
 
+# inner nets that the testbenches probe, labelled too so that a layout fault still keeps their names
+PROBED = {"drain_p": ("drain", -2.0), "drain_n": ("drain", 2.0), "latch_p": ("latch_drain", -2.5),
+          "latch_n": ("latch_drain", 2.5)}
+
 
 def twin_of(net):
     return PAIRS.get(net) or next((key for key, value in PAIRS.items() if value == net), None)
@@ -329,7 +339,7 @@ def build():
     for channel, net, x, pin_y in pins:
         candidates = [track_y for track_net, track_y in channels[channel] if track_net == net]
         if not candidates:
-            sys.exit(f"comparator: channel {channel} has no track for {net}")
+            fail(f"channel {channel} has no track for {net}")
         track_y = min(candidates, key=lambda candidate: abs(candidate - pin_y))
         # A stub of a differential net reaches as far as its twin's track too, so that both nets of the
         # pair have the same stub lengths and cross the same tracks.
@@ -375,7 +385,7 @@ def build():
         for net, track_y in tracks:
             xs = spans.get((name, track_y))
             if not xs:
-                sys.exit(f"comparator: track {net} of channel {name} has nothing on it")
+                fail(f"track {net} of channel {name} has nothing on it")
             drawing.box("metal3", min(xs) - 0.25, track_y - TRACK / 2, max(xs) + 0.25, track_y + TRACK / 2, net)
 
     # one well over both PMOS rows and the tap between them
@@ -383,9 +393,12 @@ def build():
 
     capacitors(drawing, channels)
 
-    for port, (channel, x) in PORTS.items():
-        track_y = next(track_y for net, track_y in channels[channel] if net == port)
-        drawing.label("metal3", port, x, track_y)
+    for net, (channel, x) in {**PORTS, **PROBED}.items():
+        track_y = next(track_y for track_net, track_y in channels[channel] if track_net == net)
+        spot = db.DBox(x - 0.01, track_y - 0.01, x + 0.01, track_y + 0.01).to_itype(drawing.layout.dbu)
+        if drawing.nets[("metal3", net)].interacting(db.Region(spot)).is_empty():
+            fail(f"the label {net} lies off its track")
+        drawing.label("metal3", net, x, track_y)
     return drawing
 
 
@@ -417,7 +430,7 @@ def main(output):
     found = drawing.short_check()
     if found:
         print("\n".join(found), file=sys.stderr)
-        sys.exit(f"comparator: {len(found)} places where unrelated wires touch or crowd")
+        fail(f"{len(found)} places where unrelated wires touch or crowd")
     output.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(output))
 
