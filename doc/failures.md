@@ -64,7 +64,9 @@ Each entry gives the symptom, its cause and the fix. Block figures come from the
 
 **No figures from the cdac testbench.** Vectors set with let are lost when the next ac analysis starts a new plot. The testbench keeps its results in control variables.
 
-**K 1% above the schematic's.** The k testbench gives K = 1.0105 at tt on the extracted array, against 1.0007 from the schematic's estimated wire loads, because the LSB node's TopMetal1 over its own plates adds about 1.3% to every LSB-array unit. K is measured on the core, so the logic's package follows it.
+**LSB units 1.3% larger than the MSB units.** The k testbench gave K = 1.0105 at tt on the first drawn array, against 1.0007 from the schematic's estimated wire loads. The cdac testbench printed 153.8 fF for an LSB unit against 151.8 fF for an MSB unit, because the LSB node's TopMetal1 strip covered each LSB unit's whole bottom plate and its rim, while an MSB unit had a small top plate inside its MIM. That is 13 times the unit's random sigma, and it put about −0.33 LSB of DNL at every 32-code boundary, which the 10-bit rounding cannot remove. Every unit (MSB, LSB, bridge and dummy) is now one cell: a 1.9 µm TopMetal1 pad with one Vmim inside the MIM at the edge facing its TopMetal2 line, and the same bottom plate and tab. Row `unit_match` holds the LSB unit and the bridge to the MSB unit within 0.1% (0.036% at tt, `signoff sim signoff/cdac.toml cdac`).
+
+**p doubled with equal units.** With the LSB node on TopMetal2 lines like the top nodes, p rose from 0.15 to 0.29 unit at tt (0.32 at ff_hot), because Magic charges every TopMetal edge to the substrate at 31 to 37 aF/µm whatever lies below it. In the old strips that edge charge fell on the LSB plates and counted as unit weight. One TopMetal2 line per row gave p = 0.555, and TopMetal1 lines did not lower it. A line for each pair of rows gives 0.29, inside the 0.5 limit. The bridge's line 1 µm from the top-node spine gave c = 0.0012 (the bridge 0.12% large); at 9 µm it is 0.0003. Dummy ties 0.2 µm apart failed TM1.b.
 
 ## Converter testbenches
 
@@ -82,7 +84,9 @@ Each entry gives the symptom, its cause and the fix. Block figures come from the
 
 ## Real-number model
 
-**The correction moves no code at the measured K.** With K = 1.0105 (k testbench, tt) the logic's code, round(32·M + K·L/2), equals the code for K = 1 for every L up to 63, because K·L/2 stays within 0.33 of L/2 whenever K lies between 1 and 1 + 1/63. The model bench therefore prints the same DNL with and without correction (0.494 LSB at tt). The code at each MSB boundary is 0.67 LSB wide even with exact capacitors, because the 11 raw decisions step in 0.505 LSB and the LSB array falls 0.17 LSB short of an MSB step. Rounding each raw step at its midpoint instead gave 0.50 LSB. The correction still matters for a larger coupling c or a drawn array whose K moves further from 1.
+**The correction moved no code at K = 1.0105.** On the first drawn array (k testbench, tt) the logic's code, round(32·M + K·L/2), equalled the code for K = 1 for every L up to 63, because K·L/2 stays within 0.33 of L/2 whenever K lies between 1 and 1 + 1/63, so the model printed the same DNL with and without correction (0.494 LSB at tt). The code at each MSB boundary was 0.67 LSB wide. That error came from the LSB units being 1.3% larger than the MSB units, not from the split array, and it went with the equal unit cells.
+
+**Worst DNL not lower with equal units.** With every unit the same cell, K is 0.9947 at tt, the correction rounds down at every odd L, and the last code below each MSB boundary is wider by the shortfall 32·p/(64+p), about +0.16 to +0.20 LSB instead of the old −0.33. The worst |DNL| of the 100 draws went from 0.494 to 0.497 LSB at tt, 0.495 to 0.481 at ss_cold and 0.494 to 0.513 at ff_hot (`signoff sim signoff/adc.toml model` at each corner), with 100 of 100 draws under 0.8 LSB before and after, and the worst INL from 0.586 to 0.354 LSB. The worst draw has its largest random step on the positive side at code 511, which the old negative boundary step hid and the new positive one adds to. A lower p would bring the boundary step down, and four layout variants gave p between 0.29 and 0.41.
 
 **A model of 3 ms a conversion.** The first model looped over every plate on each event, which would have taken about 100 minutes for 100 draws on a fine ramp. Running sums of C·V on each node, one decaying settling residue, and thresholds taken from the recorded decision residues brought a draw to under 1 s.
 
