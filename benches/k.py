@@ -24,6 +24,7 @@ DECK = """k testbench: LSB-array weight on the core
 
 vsupply vdda 0 {{vdd}}
 vcommon vcm 0 0.6
+vhalf half 0 0.5
 vinput_p vinp 0 0.5
 vinput_n vinn 0 0.5
 vsample sample 0 0
@@ -37,8 +38,8 @@ vlsb_n lsb_n 0 dc 0 ac 0
 
 xdac topp lsbp msb_p msb_p msb_p msb_p msb_p lsb_p lsb_p lsb_p lsb_p lsb_p lsb_p
 + topn lsbn msb_n msb_n msb_n msb_n msb_n lsb_n lsb_n lsb_n lsb_n lsb_n lsb_n 0 cdac
-xsamplep vinp msb_p msb_p msb_p msb_p msb_p topp lsbp vcm sample reset pd vdda 0 sampler
-xsamplen vinn msb_n msb_n msb_n msb_n msb_n topn lsbn vcm sample reset pd vdda 0 sampler
+xsamplep vinp msb_p msb_p msb_p msb_p msb_p topp lsbp vcm half sample reset pd vdda 0 sampler
+xsamplen vinn msb_n msb_n msb_n msb_n msb_n topn lsbn vcm half sample reset pd vdda 0 sampler
 
 .control
 set num_threads=1

@@ -50,14 +50,15 @@ aleave [l_reset l_sample l_park l_cmp_clk l_d10 l_d9 l_d8 l_d7 l_d6 l_d5 l_d4 l_
 .model logic_out dac_bridge(out_low=0 out_high='vdd' t_rise=100p t_fall=100p)
 
 * samplers under test
-xsamplep vinp p16 p8 p4 p2 p1 topp lsbp vcm sample reset pd vdda vssa sampler
-xsamplen vinn n16 n8 n4 n2 n1 topn lsbn vcm sample reset pd vdda vssa sampler
+xsamplep vinp p16 p8 p4 p2 p1 topp lsbp vcm half sample reset pd vdda vssa sampler
+xsamplen vinn n16 n8 n4 n2 n1 topn lsbn vcm half sample reset pd vdda vssa sampler
 
 * plate drivers and VCM source
 xdrive d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 sample park pd p16 p8 p4 p2 p1 pl32 pl16 pl8 pl4 pl2 pl1
 + n16 n8 n4 n2 n1 nl32 nl16 nl8 nl4 nl2 nl1 vref vddd vssa dac_driver
-xvcm vref vcm pd vcm_fast vddd vssa vcm_source
+xvcm vref vcm half pd vcm_fast vddd vssa vcm_source
 cwirevcm vcm vssa 80f
+cwirehalf half vssa 60f
 
 * arrays, one unit is 10u x 10u
 xc_p16 topp p16 cap_cmim w=10u l=160u
@@ -200,9 +201,12 @@ let boost_share = (boost_share + boost_lsb_enable/boost_lsb_run - abs(boost_shar
 let boost_share = (boost_share + boost_lsb_idle_end/boost_lsb_run - abs(boost_share - boost_lsb_idle_end/boost_lsb_run))/2
 echo "boost_share = $&boost_share"
 
-* largest voltage between the gate and the drain or source of any device of either sampler,
-* off devices included, from the end of the power-up ramp
+* Largest voltage between the gate and the drain or source of any transistor of either
+* sampler, off devices included, and apart from it the largest drain-to-source voltage,
+* from the end of the power-up ramp. The pairs follow cells/sampler.spice.
+* stress pairs, written by python3 measure/stress.py
 let stress = 0*v(vdda)
+let vds = 0*v(vdda)
 let stress = (stress + abs(v(pd)-v(xsamplep.pd_b)) + abs(stress - abs(v(pd)-v(xsamplep.pd_b))))/2
 let stress = (stress + abs(v(pd)-v(vssa)) + abs(stress - abs(v(pd)-v(vssa))))/2
 let stress = (stress + abs(v(pd)-v(vdda)) + abs(stress - abs(v(pd)-v(vdda))))/2
@@ -255,6 +259,7 @@ let stress = (stress + abs(v(xsamplep.leak_g0)-v(vcm)) + abs(stress - abs(v(xsam
 let stress = (stress + abs(v(xsamplep.leak_g)-v(lsbp)) + abs(stress - abs(v(xsamplep.leak_g)-v(lsbp))))/2
 let stress = (stress + abs(v(xsamplep.leak_g)-v(xsamplep.leak_lm)) + abs(stress - abs(v(xsamplep.leak_g)-v(xsamplep.leak_lm))))/2
 let stress = (stress + abs(v(xsamplep.leak_g0)-v(xsamplep.leak_lm)) + abs(stress - abs(v(xsamplep.leak_g0)-v(xsamplep.leak_lm))))/2
+let stress = (stress + abs(v(xsamplep.leak_g0)-v(half)) + abs(stress - abs(v(xsamplep.leak_g0)-v(half))))/2
 let stress = (stress + abs(v(xsamplep.sgnd_rc)-v(xsamplep.sgnd)) + abs(stress - abs(v(xsamplep.sgnd_rc)-v(xsamplep.sgnd))))/2
 let stress = (stress + abs(v(xsamplep.sgnd_rc)-v(vssa)) + abs(stress - abs(v(xsamplep.sgnd_rc)-v(vssa))))/2
 let stress = (stress + abs(v(xsamplep.sgnd_rc)-v(vdda)) + abs(stress - abs(v(xsamplep.sgnd_rc)-v(vdda))))/2
@@ -296,7 +301,7 @@ let stress = (stress + abs(v(xsamplep.tg)-v(topp)) + abs(stress - abs(v(xsamplep
 let stress = (stress + abs(v(xsamplep.rgnd)-v(xsamplep.lbot)) + abs(stress - abs(v(xsamplep.rgnd)-v(xsamplep.lbot))))/2
 let stress = (stress + abs(v(xsamplep.lg)-v(vdda)) + abs(stress - abs(v(xsamplep.lg)-v(vdda))))/2
 let stress = (stress + abs(v(xsamplep.lg)-v(xsamplep.lt)) + abs(stress - abs(v(xsamplep.lg)-v(xsamplep.lt))))/2
-let stress = (stress + abs(v(xsamplep.lg)-v(vcm)) + abs(stress - abs(v(xsamplep.lg)-v(vcm))))/2
+let stress = (stress + abs(v(xsamplep.lg)-v(half)) + abs(stress - abs(v(xsamplep.lg)-v(half))))/2
 let stress = (stress + abs(v(xsamplep.lg)-v(xsamplep.lbot)) + abs(stress - abs(v(xsamplep.lg)-v(xsamplep.lbot))))/2
 let stress = (stress + abs(v(xsamplep.lp)-v(xsamplep.lg)) + abs(stress - abs(v(xsamplep.lp)-v(xsamplep.lg))))/2
 let stress = (stress + abs(v(xsamplep.lp)-v(xsamplep.lt)) + abs(stress - abs(v(xsamplep.lp)-v(xsamplep.lt))))/2
@@ -305,6 +310,70 @@ let stress = (stress + abs(v(xsamplep.ron)-v(xsamplep.lbot)) + abs(stress - abs(
 let stress = (stress + abs(v(vdda)-v(xsamplep.lx)) + abs(stress - abs(v(vdda)-v(xsamplep.lx))))/2
 let stress = (stress + abs(v(xsamplep.ron_b)-v(xsamplep.lx)) + abs(stress - abs(v(xsamplep.ron_b)-v(xsamplep.lx))))/2
 let stress = (stress + abs(v(xsamplep.lg)-v(lsbp)) + abs(stress - abs(v(xsamplep.lg)-v(lsbp))))/2
+let vds = (vds + abs(v(xsamplep.pd_b)-v(vssa)) + abs(vds - abs(v(xsamplep.pd_b)-v(vssa))))/2
+let vds = (vds + abs(v(xsamplep.pd_b)-v(vdda)) + abs(vds - abs(v(xsamplep.pd_b)-v(vdda))))/2
+let vds = (vds + abs(v(xsamplep.sample_b)-v(vssa)) + abs(vds - abs(v(xsamplep.sample_b)-v(vssa))))/2
+let vds = (vds + abs(v(xsamplep.sample_b)-v(vdda)) + abs(vds - abs(v(xsamplep.sample_b)-v(vdda))))/2
+let vds = (vds + abs(v(xsamplep.sample_slow_r)-v(vdda)) + abs(vds - abs(v(xsamplep.sample_slow_r)-v(vdda))))/2
+let vds = (vds + abs(v(xsamplep.sample_slow)-v(vssa)) + abs(vds - abs(v(xsamplep.sample_slow)-v(vssa))))/2
+let vds = (vds + abs(v(xsamplep.track_b)-v(vdda)) + abs(vds - abs(v(xsamplep.track_b)-v(vdda))))/2
+let vds = (vds + abs(v(xsamplep.track_m)-v(vssa)) + abs(vds - abs(v(xsamplep.track_m)-v(vssa))))/2
+let vds = (vds + abs(v(xsamplep.track_b)-v(xsamplep.track_m)) + abs(vds - abs(v(xsamplep.track_b)-v(xsamplep.track_m))))/2
+let vds = (vds + abs(v(xsamplep.son)-v(vssa)) + abs(vds - abs(v(xsamplep.son)-v(vssa))))/2
+let vds = (vds + abs(v(xsamplep.son)-v(vdda)) + abs(vds - abs(v(xsamplep.son)-v(vdda))))/2
+let vds = (vds + abs(v(xsamplep.son_b)-v(vssa)) + abs(vds - abs(v(xsamplep.son_b)-v(vssa))))/2
+let vds = (vds + abs(v(xsamplep.son_b)-v(vdda)) + abs(vds - abs(v(xsamplep.son_b)-v(vdda))))/2
+let vds = (vds + abs(v(xsamplep.en_slow_r)-v(vdda)) + abs(vds - abs(v(xsamplep.en_slow_r)-v(vdda))))/2
+let vds = (vds + abs(v(xsamplep.en_slow)-v(vssa)) + abs(vds - abs(v(xsamplep.en_slow)-v(vssa))))/2
+let vds = (vds + abs(v(xsamplep.ron_b)-v(vdda)) + abs(vds - abs(v(xsamplep.ron_b)-v(vdda))))/2
+let vds = (vds + abs(v(xsamplep.ron_m1)-v(vssa)) + abs(vds - abs(v(xsamplep.ron_m1)-v(vssa))))/2
+let vds = (vds + abs(v(xsamplep.ron_m2)-v(xsamplep.ron_m1)) + abs(vds - abs(v(xsamplep.ron_m2)-v(xsamplep.ron_m1))))/2
+let vds = (vds + abs(v(xsamplep.ron_b)-v(xsamplep.ron_m2)) + abs(vds - abs(v(xsamplep.ron_b)-v(xsamplep.ron_m2))))/2
+let vds = (vds + abs(v(xsamplep.ron)-v(vssa)) + abs(vds - abs(v(xsamplep.ron)-v(vssa))))/2
+let vds = (vds + abs(v(xsamplep.ron)-v(vdda)) + abs(vds - abs(v(xsamplep.ron)-v(vdda))))/2
+let vds = (vds + abs(v(xsamplep.leak_r)-v(vdda)) + abs(vds - abs(v(xsamplep.leak_r)-v(vdda))))/2
+let vds = (vds + abs(v(xsamplep.leak_g)-v(vcm)) + abs(vds - abs(v(xsamplep.leak_g)-v(vcm))))/2
+let vds = (vds + abs(v(xsamplep.leak_g)-v(xsamplep.leak_g0)) + abs(vds - abs(v(xsamplep.leak_g)-v(xsamplep.leak_g0))))/2
+let vds = (vds + abs(v(xsamplep.leak_g0)-v(vssa)) + abs(vds - abs(v(xsamplep.leak_g0)-v(vssa))))/2
+let vds = (vds + abs(v(topp)-v(xsamplep.leak_tm)) + abs(vds - abs(v(topp)-v(xsamplep.leak_tm))))/2
+let vds = (vds + abs(v(xsamplep.leak_tm)-v(vcm)) + abs(vds - abs(v(xsamplep.leak_tm)-v(vcm))))/2
+let vds = (vds + abs(v(lsbp)-v(xsamplep.leak_lm)) + abs(vds - abs(v(lsbp)-v(xsamplep.leak_lm))))/2
+let vds = (vds + abs(v(xsamplep.leak_lm)-v(half)) + abs(vds - abs(v(xsamplep.leak_lm)-v(half))))/2
+let vds = (vds + abs(v(xsamplep.sgnd)-v(vssa)) + abs(vds - abs(v(xsamplep.sgnd)-v(vssa))))/2
+let vds = (vds + abs(v(xsamplep.sgnd)-v(vdda)) + abs(vds - abs(v(xsamplep.sgnd)-v(vdda))))/2
+let vds = (vds + abs(v(xsamplep.rgnd)-v(vssa)) + abs(vds - abs(v(xsamplep.rgnd)-v(vssa))))/2
+let vds = (vds + abs(v(xsamplep.rgnd)-v(vdda)) + abs(vds - abs(v(xsamplep.rgnd)-v(vdda))))/2
+let vds = (vds + abs(v(xsamplep.sbot)-v(vssa)) + abs(vds - abs(v(xsamplep.sbot)-v(vssa))))/2
+let vds = (vds + abs(v(vdda)-v(xsamplep.st)) + abs(vds - abs(v(vdda)-v(xsamplep.st))))/2
+let vds = (vds + abs(v(xsamplep.vs)-v(xsamplep.sbot)) + abs(vds - abs(v(xsamplep.vs)-v(xsamplep.sbot))))/2
+let vds = (vds + abs(v(xsamplep.sg)-v(xsamplep.st)) + abs(vds - abs(v(xsamplep.sg)-v(xsamplep.st))))/2
+let vds = (vds + abs(v(xsamplep.sp)-v(vdda)) + abs(vds - abs(v(xsamplep.sp)-v(vdda))))/2
+let vds = (vds + abs(v(xsamplep.sp)-v(xsamplep.sbot)) + abs(vds - abs(v(xsamplep.sp)-v(xsamplep.sbot))))/2
+let vds = (vds + abs(v(xsamplep.sg)-v(xsamplep.sx)) + abs(vds - abs(v(xsamplep.sg)-v(xsamplep.sx))))/2
+let vds = (vds + abs(v(xsamplep.sx)-v(vssa)) + abs(vds - abs(v(xsamplep.sx)-v(vssa))))/2
+let vds = (vds + abs(v(p16)-v(xsamplep.vs)) + abs(vds - abs(v(p16)-v(xsamplep.vs))))/2
+let vds = (vds + abs(v(p8)-v(xsamplep.vs)) + abs(vds - abs(v(p8)-v(xsamplep.vs))))/2
+let vds = (vds + abs(v(p4)-v(xsamplep.vs)) + abs(vds - abs(v(p4)-v(xsamplep.vs))))/2
+let vds = (vds + abs(v(p2)-v(xsamplep.vs)) + abs(vds - abs(v(p2)-v(xsamplep.vs))))/2
+let vds = (vds + abs(v(p1)-v(xsamplep.vs)) + abs(vds - abs(v(p1)-v(xsamplep.vs))))/2
+let vds = (vds + abs(v(xsamplep.tbot)-v(vssa)) + abs(vds - abs(v(xsamplep.tbot)-v(vssa))))/2
+let vds = (vds + abs(v(vdda)-v(xsamplep.tt)) + abs(vds - abs(v(vdda)-v(xsamplep.tt))))/2
+let vds = (vds + abs(v(vcm)-v(xsamplep.tbot)) + abs(vds - abs(v(vcm)-v(xsamplep.tbot))))/2
+let vds = (vds + abs(v(xsamplep.tg)-v(xsamplep.tt)) + abs(vds - abs(v(xsamplep.tg)-v(xsamplep.tt))))/2
+let vds = (vds + abs(v(xsamplep.tp)-v(vdda)) + abs(vds - abs(v(xsamplep.tp)-v(vdda))))/2
+let vds = (vds + abs(v(xsamplep.tp)-v(xsamplep.tbot)) + abs(vds - abs(v(xsamplep.tp)-v(xsamplep.tbot))))/2
+let vds = (vds + abs(v(xsamplep.tg)-v(xsamplep.tx)) + abs(vds - abs(v(xsamplep.tg)-v(xsamplep.tx))))/2
+let vds = (vds + abs(v(xsamplep.tx)-v(vssa)) + abs(vds - abs(v(xsamplep.tx)-v(vssa))))/2
+let vds = (vds + abs(v(topp)-v(vcm)) + abs(vds - abs(v(topp)-v(vcm))))/2
+let vds = (vds + abs(v(xsamplep.lbot)-v(vssa)) + abs(vds - abs(v(xsamplep.lbot)-v(vssa))))/2
+let vds = (vds + abs(v(vdda)-v(xsamplep.lt)) + abs(vds - abs(v(vdda)-v(xsamplep.lt))))/2
+let vds = (vds + abs(v(half)-v(xsamplep.lbot)) + abs(vds - abs(v(half)-v(xsamplep.lbot))))/2
+let vds = (vds + abs(v(xsamplep.lg)-v(xsamplep.lt)) + abs(vds - abs(v(xsamplep.lg)-v(xsamplep.lt))))/2
+let vds = (vds + abs(v(xsamplep.lp)-v(vdda)) + abs(vds - abs(v(xsamplep.lp)-v(vdda))))/2
+let vds = (vds + abs(v(xsamplep.lp)-v(xsamplep.lbot)) + abs(vds - abs(v(xsamplep.lp)-v(xsamplep.lbot))))/2
+let vds = (vds + abs(v(xsamplep.lg)-v(xsamplep.lx)) + abs(vds - abs(v(xsamplep.lg)-v(xsamplep.lx))))/2
+let vds = (vds + abs(v(xsamplep.lx)-v(vssa)) + abs(vds - abs(v(xsamplep.lx)-v(vssa))))/2
+let vds = (vds + abs(v(lsbp)-v(half)) + abs(vds - abs(v(lsbp)-v(half))))/2
 let stress = (stress + abs(v(pd)-v(xsamplen.pd_b)) + abs(stress - abs(v(pd)-v(xsamplen.pd_b))))/2
 let stress = (stress + abs(v(pd)-v(vssa)) + abs(stress - abs(v(pd)-v(vssa))))/2
 let stress = (stress + abs(v(pd)-v(vdda)) + abs(stress - abs(v(pd)-v(vdda))))/2
@@ -357,6 +426,7 @@ let stress = (stress + abs(v(xsamplen.leak_g0)-v(vcm)) + abs(stress - abs(v(xsam
 let stress = (stress + abs(v(xsamplen.leak_g)-v(lsbn)) + abs(stress - abs(v(xsamplen.leak_g)-v(lsbn))))/2
 let stress = (stress + abs(v(xsamplen.leak_g)-v(xsamplen.leak_lm)) + abs(stress - abs(v(xsamplen.leak_g)-v(xsamplen.leak_lm))))/2
 let stress = (stress + abs(v(xsamplen.leak_g0)-v(xsamplen.leak_lm)) + abs(stress - abs(v(xsamplen.leak_g0)-v(xsamplen.leak_lm))))/2
+let stress = (stress + abs(v(xsamplen.leak_g0)-v(half)) + abs(stress - abs(v(xsamplen.leak_g0)-v(half))))/2
 let stress = (stress + abs(v(xsamplen.sgnd_rc)-v(xsamplen.sgnd)) + abs(stress - abs(v(xsamplen.sgnd_rc)-v(xsamplen.sgnd))))/2
 let stress = (stress + abs(v(xsamplen.sgnd_rc)-v(vssa)) + abs(stress - abs(v(xsamplen.sgnd_rc)-v(vssa))))/2
 let stress = (stress + abs(v(xsamplen.sgnd_rc)-v(vdda)) + abs(stress - abs(v(xsamplen.sgnd_rc)-v(vdda))))/2
@@ -398,7 +468,7 @@ let stress = (stress + abs(v(xsamplen.tg)-v(topn)) + abs(stress - abs(v(xsamplen
 let stress = (stress + abs(v(xsamplen.rgnd)-v(xsamplen.lbot)) + abs(stress - abs(v(xsamplen.rgnd)-v(xsamplen.lbot))))/2
 let stress = (stress + abs(v(xsamplen.lg)-v(vdda)) + abs(stress - abs(v(xsamplen.lg)-v(vdda))))/2
 let stress = (stress + abs(v(xsamplen.lg)-v(xsamplen.lt)) + abs(stress - abs(v(xsamplen.lg)-v(xsamplen.lt))))/2
-let stress = (stress + abs(v(xsamplen.lg)-v(vcm)) + abs(stress - abs(v(xsamplen.lg)-v(vcm))))/2
+let stress = (stress + abs(v(xsamplen.lg)-v(half)) + abs(stress - abs(v(xsamplen.lg)-v(half))))/2
 let stress = (stress + abs(v(xsamplen.lg)-v(xsamplen.lbot)) + abs(stress - abs(v(xsamplen.lg)-v(xsamplen.lbot))))/2
 let stress = (stress + abs(v(xsamplen.lp)-v(xsamplen.lg)) + abs(stress - abs(v(xsamplen.lp)-v(xsamplen.lg))))/2
 let stress = (stress + abs(v(xsamplen.lp)-v(xsamplen.lt)) + abs(stress - abs(v(xsamplen.lp)-v(xsamplen.lt))))/2
@@ -407,10 +477,79 @@ let stress = (stress + abs(v(xsamplen.ron)-v(xsamplen.lbot)) + abs(stress - abs(
 let stress = (stress + abs(v(vdda)-v(xsamplen.lx)) + abs(stress - abs(v(vdda)-v(xsamplen.lx))))/2
 let stress = (stress + abs(v(xsamplen.ron_b)-v(xsamplen.lx)) + abs(stress - abs(v(xsamplen.ron_b)-v(xsamplen.lx))))/2
 let stress = (stress + abs(v(xsamplen.lg)-v(lsbn)) + abs(stress - abs(v(xsamplen.lg)-v(lsbn))))/2
+let vds = (vds + abs(v(xsamplen.pd_b)-v(vssa)) + abs(vds - abs(v(xsamplen.pd_b)-v(vssa))))/2
+let vds = (vds + abs(v(xsamplen.pd_b)-v(vdda)) + abs(vds - abs(v(xsamplen.pd_b)-v(vdda))))/2
+let vds = (vds + abs(v(xsamplen.sample_b)-v(vssa)) + abs(vds - abs(v(xsamplen.sample_b)-v(vssa))))/2
+let vds = (vds + abs(v(xsamplen.sample_b)-v(vdda)) + abs(vds - abs(v(xsamplen.sample_b)-v(vdda))))/2
+let vds = (vds + abs(v(xsamplen.sample_slow_r)-v(vdda)) + abs(vds - abs(v(xsamplen.sample_slow_r)-v(vdda))))/2
+let vds = (vds + abs(v(xsamplen.sample_slow)-v(vssa)) + abs(vds - abs(v(xsamplen.sample_slow)-v(vssa))))/2
+let vds = (vds + abs(v(xsamplen.track_b)-v(vdda)) + abs(vds - abs(v(xsamplen.track_b)-v(vdda))))/2
+let vds = (vds + abs(v(xsamplen.track_m)-v(vssa)) + abs(vds - abs(v(xsamplen.track_m)-v(vssa))))/2
+let vds = (vds + abs(v(xsamplen.track_b)-v(xsamplen.track_m)) + abs(vds - abs(v(xsamplen.track_b)-v(xsamplen.track_m))))/2
+let vds = (vds + abs(v(xsamplen.son)-v(vssa)) + abs(vds - abs(v(xsamplen.son)-v(vssa))))/2
+let vds = (vds + abs(v(xsamplen.son)-v(vdda)) + abs(vds - abs(v(xsamplen.son)-v(vdda))))/2
+let vds = (vds + abs(v(xsamplen.son_b)-v(vssa)) + abs(vds - abs(v(xsamplen.son_b)-v(vssa))))/2
+let vds = (vds + abs(v(xsamplen.son_b)-v(vdda)) + abs(vds - abs(v(xsamplen.son_b)-v(vdda))))/2
+let vds = (vds + abs(v(xsamplen.en_slow_r)-v(vdda)) + abs(vds - abs(v(xsamplen.en_slow_r)-v(vdda))))/2
+let vds = (vds + abs(v(xsamplen.en_slow)-v(vssa)) + abs(vds - abs(v(xsamplen.en_slow)-v(vssa))))/2
+let vds = (vds + abs(v(xsamplen.ron_b)-v(vdda)) + abs(vds - abs(v(xsamplen.ron_b)-v(vdda))))/2
+let vds = (vds + abs(v(xsamplen.ron_m1)-v(vssa)) + abs(vds - abs(v(xsamplen.ron_m1)-v(vssa))))/2
+let vds = (vds + abs(v(xsamplen.ron_m2)-v(xsamplen.ron_m1)) + abs(vds - abs(v(xsamplen.ron_m2)-v(xsamplen.ron_m1))))/2
+let vds = (vds + abs(v(xsamplen.ron_b)-v(xsamplen.ron_m2)) + abs(vds - abs(v(xsamplen.ron_b)-v(xsamplen.ron_m2))))/2
+let vds = (vds + abs(v(xsamplen.ron)-v(vssa)) + abs(vds - abs(v(xsamplen.ron)-v(vssa))))/2
+let vds = (vds + abs(v(xsamplen.ron)-v(vdda)) + abs(vds - abs(v(xsamplen.ron)-v(vdda))))/2
+let vds = (vds + abs(v(xsamplen.leak_r)-v(vdda)) + abs(vds - abs(v(xsamplen.leak_r)-v(vdda))))/2
+let vds = (vds + abs(v(xsamplen.leak_g)-v(vcm)) + abs(vds - abs(v(xsamplen.leak_g)-v(vcm))))/2
+let vds = (vds + abs(v(xsamplen.leak_g)-v(xsamplen.leak_g0)) + abs(vds - abs(v(xsamplen.leak_g)-v(xsamplen.leak_g0))))/2
+let vds = (vds + abs(v(xsamplen.leak_g0)-v(vssa)) + abs(vds - abs(v(xsamplen.leak_g0)-v(vssa))))/2
+let vds = (vds + abs(v(topn)-v(xsamplen.leak_tm)) + abs(vds - abs(v(topn)-v(xsamplen.leak_tm))))/2
+let vds = (vds + abs(v(xsamplen.leak_tm)-v(vcm)) + abs(vds - abs(v(xsamplen.leak_tm)-v(vcm))))/2
+let vds = (vds + abs(v(lsbn)-v(xsamplen.leak_lm)) + abs(vds - abs(v(lsbn)-v(xsamplen.leak_lm))))/2
+let vds = (vds + abs(v(xsamplen.leak_lm)-v(half)) + abs(vds - abs(v(xsamplen.leak_lm)-v(half))))/2
+let vds = (vds + abs(v(xsamplen.sgnd)-v(vssa)) + abs(vds - abs(v(xsamplen.sgnd)-v(vssa))))/2
+let vds = (vds + abs(v(xsamplen.sgnd)-v(vdda)) + abs(vds - abs(v(xsamplen.sgnd)-v(vdda))))/2
+let vds = (vds + abs(v(xsamplen.rgnd)-v(vssa)) + abs(vds - abs(v(xsamplen.rgnd)-v(vssa))))/2
+let vds = (vds + abs(v(xsamplen.rgnd)-v(vdda)) + abs(vds - abs(v(xsamplen.rgnd)-v(vdda))))/2
+let vds = (vds + abs(v(xsamplen.sbot)-v(vssa)) + abs(vds - abs(v(xsamplen.sbot)-v(vssa))))/2
+let vds = (vds + abs(v(vdda)-v(xsamplen.st)) + abs(vds - abs(v(vdda)-v(xsamplen.st))))/2
+let vds = (vds + abs(v(xsamplen.vs)-v(xsamplen.sbot)) + abs(vds - abs(v(xsamplen.vs)-v(xsamplen.sbot))))/2
+let vds = (vds + abs(v(xsamplen.sg)-v(xsamplen.st)) + abs(vds - abs(v(xsamplen.sg)-v(xsamplen.st))))/2
+let vds = (vds + abs(v(xsamplen.sp)-v(vdda)) + abs(vds - abs(v(xsamplen.sp)-v(vdda))))/2
+let vds = (vds + abs(v(xsamplen.sp)-v(xsamplen.sbot)) + abs(vds - abs(v(xsamplen.sp)-v(xsamplen.sbot))))/2
+let vds = (vds + abs(v(xsamplen.sg)-v(xsamplen.sx)) + abs(vds - abs(v(xsamplen.sg)-v(xsamplen.sx))))/2
+let vds = (vds + abs(v(xsamplen.sx)-v(vssa)) + abs(vds - abs(v(xsamplen.sx)-v(vssa))))/2
+let vds = (vds + abs(v(n16)-v(xsamplen.vs)) + abs(vds - abs(v(n16)-v(xsamplen.vs))))/2
+let vds = (vds + abs(v(n8)-v(xsamplen.vs)) + abs(vds - abs(v(n8)-v(xsamplen.vs))))/2
+let vds = (vds + abs(v(n4)-v(xsamplen.vs)) + abs(vds - abs(v(n4)-v(xsamplen.vs))))/2
+let vds = (vds + abs(v(n2)-v(xsamplen.vs)) + abs(vds - abs(v(n2)-v(xsamplen.vs))))/2
+let vds = (vds + abs(v(n1)-v(xsamplen.vs)) + abs(vds - abs(v(n1)-v(xsamplen.vs))))/2
+let vds = (vds + abs(v(xsamplen.tbot)-v(vssa)) + abs(vds - abs(v(xsamplen.tbot)-v(vssa))))/2
+let vds = (vds + abs(v(vdda)-v(xsamplen.tt)) + abs(vds - abs(v(vdda)-v(xsamplen.tt))))/2
+let vds = (vds + abs(v(vcm)-v(xsamplen.tbot)) + abs(vds - abs(v(vcm)-v(xsamplen.tbot))))/2
+let vds = (vds + abs(v(xsamplen.tg)-v(xsamplen.tt)) + abs(vds - abs(v(xsamplen.tg)-v(xsamplen.tt))))/2
+let vds = (vds + abs(v(xsamplen.tp)-v(vdda)) + abs(vds - abs(v(xsamplen.tp)-v(vdda))))/2
+let vds = (vds + abs(v(xsamplen.tp)-v(xsamplen.tbot)) + abs(vds - abs(v(xsamplen.tp)-v(xsamplen.tbot))))/2
+let vds = (vds + abs(v(xsamplen.tg)-v(xsamplen.tx)) + abs(vds - abs(v(xsamplen.tg)-v(xsamplen.tx))))/2
+let vds = (vds + abs(v(xsamplen.tx)-v(vssa)) + abs(vds - abs(v(xsamplen.tx)-v(vssa))))/2
+let vds = (vds + abs(v(topn)-v(vcm)) + abs(vds - abs(v(topn)-v(vcm))))/2
+let vds = (vds + abs(v(xsamplen.lbot)-v(vssa)) + abs(vds - abs(v(xsamplen.lbot)-v(vssa))))/2
+let vds = (vds + abs(v(vdda)-v(xsamplen.lt)) + abs(vds - abs(v(vdda)-v(xsamplen.lt))))/2
+let vds = (vds + abs(v(half)-v(xsamplen.lbot)) + abs(vds - abs(v(half)-v(xsamplen.lbot))))/2
+let vds = (vds + abs(v(xsamplen.lg)-v(xsamplen.lt)) + abs(vds - abs(v(xsamplen.lg)-v(xsamplen.lt))))/2
+let vds = (vds + abs(v(xsamplen.lp)-v(vdda)) + abs(vds - abs(v(xsamplen.lp)-v(vdda))))/2
+let vds = (vds + abs(v(xsamplen.lp)-v(xsamplen.lbot)) + abs(vds - abs(v(xsamplen.lp)-v(xsamplen.lbot))))/2
+let vds = (vds + abs(v(xsamplen.lg)-v(xsamplen.lx)) + abs(vds - abs(v(xsamplen.lg)-v(xsamplen.lx))))/2
+let vds = (vds + abs(v(xsamplen.lx)-v(vssa)) + abs(vds - abs(v(xsamplen.lx)-v(vssa))))/2
+let vds = (vds + abs(v(lsbn)-v(half)) + abs(vds - abs(v(lsbn)-v(half))))/2
+* end of stress pairs
 meas tran stress_v max stress from=90n to=10800n
 echo "stress_v = $&stress_v"
 let stress_ratio = stress_v / supply
 echo "stress_ratio = $&stress_ratio"
+meas tran vds_v max vds from=90n to=10800n
+echo "vds_v = $&vds_v"
+let vds_ratio = vds_v / supply
+echo "vds_ratio = $&vds_ratio"
 .endc
 
 .end

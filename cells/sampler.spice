@@ -1,6 +1,6 @@
 * Bootstrapped bottom-plate sampler and VCM reset switches, one side
 
-.subckt sampler vin b16 b8 b4 b2 b1 top lsb vcm sample reset pd vdda vssa
+.subckt sampler vin b16 b8 b4 b2 b1 top lsb vcm half sample reset pd vdda vssa
 
 * input buffers
 xm_pd_inv_n pd_b pd vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ opens the reset switches at once on pd
@@ -53,7 +53,7 @@ xm_ron_inv_n ron ron_b vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p 
 xm_ron_inv_p ron ron_b vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ drives both pass controls and the delay
 
 * Power-down leakers
-* In pd a small switch from each node to vcm takes the top and LSB nodes down to VSS with vcm, so
+* In pd a small switch from each node to its reset level takes the top and LSB nodes down to VSS, so
 * that they do not float and carry no charge into the next enable. Left floating, a top node
 * whose plates were at VSS when pd came would be lifted to VCM + VREF by the parked plates on
 * enable. Each leaker is a stack of two. Outside pd the upper gate rests at vcm, which keeps it
@@ -70,7 +70,7 @@ xm_leak_off leak_g0 pd_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=
 xm_leak_top1 top leak_g leak_tm vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ the top node follows a 20 mV/ns ramp
 xm_leak_top2 leak_tm leak_g0 vcm vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ off outside pd
 xm_leak_lsb1 lsb leak_g leak_lm vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ about 0.3 fF on the LSB node
-xm_leak_lsb2 leak_lm leak_g0 vcm vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ off outside pd
+xm_leak_lsb2 leak_lm leak_g0 half vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ off outside pd
 
 * Boost grounds, each the inverse of its enable 1 to 2 ns late on both edges. Each bottom
 * plate is let go only after its gate has risen and grounded only after its gate has
@@ -155,14 +155,18 @@ xm_tb_off2 tx ron_b vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p
 xm_rt top tg vcm vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=1.8p ad=0.9p ps=7.2u pd=3.6u $ 1 ns on the top node, about 4 fF on it
 
 * LSB reset boost
+* The LSB nodes are reset to half of VREF, not to VCM. They are no comparator inputs, and the
+* bridge's constant charge is the same on both sides, so the level moves no code. From VCM the
+* N array's step to 111111 at cycle 4 lifted its node near 1.1 V, above VDDA at ss_cold and
+* against an off reset gate, for every MSB decision. From VREF/2 both nodes stay within 0 to 1 V.
 xc_lb lt lbot cap_cmim w=12u l=12u $ 0.22 pF, about 10x the switch gate
 xm_lb_bot lbot rgnd vssa vssa sg13_lv_nmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u $ holds the bottom plate near VSS while the gate charges
 xm_lb_chg vdda lg lt lt sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ recharge
-xm_lb_in vcm lg lbot vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ lifts the bottom plate to vcm
+xm_lb_in half lg lbot vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ lifts the bottom plate to the reset level
 xm_lb_pass lg lp lt lt sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ about 15 fF of gate
 xm_lb_pup lp ron vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ pass device off
 xm_lb_pdn lp ron lbot vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ starts the pass device
-xm_lb_keep lp lg lbot vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ holds the pass gate at vcm
+xm_lb_keep lp lg lbot vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ holds the pass gate at the reset level
 xc_lb_pass lp vssa cap_cmim w=3u l=3u $ about 14 fF, damps the kick from the pass controls' edges
 xm_lb_off1 lg vdda lx vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ cascode
 xm_lb_off2 lx ron_b vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ gate discharge
@@ -172,6 +176,6 @@ xm_lb_off2 lx ron_b vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p
 xc_lb_trim lg vssa cap_cmim w=3u l=3u $ about 14 fF against the 0.22 pF boost
 
 * LSB reset switch
-xm_rl lsb lg vcm vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ about 2 fF on the LSB node, inside the p budget
+xm_rl lsb lg half vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ about 2 fF on the LSB node, inside the p budget
 
 .ends sampler

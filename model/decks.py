@@ -10,17 +10,18 @@ MSB_GROUPS = ["16", "8", "4", "2", "1"]
 LSB_GROUPS = ["l32", "l16", "l8", "l4", "l2", "l1"]
 GROUPS = MSB_GROUPS + LSB_GROUPS
 
-# The floating top and LSB nodes get 1 Tohm to vcm as a DC path, which
+# The floating top and LSB nodes get 1 Tohm to their reset levels as a DC path, which
 # changes a 1 MHz response by 3e-8. The operating point still falls back to
 # a transient one, about 4 s a run.
-CORE = """rhold_tp topp vcm 1e12
-rhold_lp lsbp vcm 1e12
+CORE = """vhalf half 0 0.5
+rhold_tp topp vcm 1e12
+rhold_lp lsbp half 1e12
 rhold_tn topn vcm 1e12
-rhold_ln lsbn vcm 1e12
+rhold_ln lsbn half 1e12
 xdac topp lsbp p16 p8 p4 p2 p1 pl32 pl16 pl8 pl4 pl2 pl1
 + topn lsbn n16 n8 n4 n2 n1 nl32 nl16 nl8 nl4 nl2 nl1 0 cdac
-xsamplep vinp p16 p8 p4 p2 p1 topp lsbp vcm sample reset pd vdda 0 sampler
-xsamplen vinn n16 n8 n4 n2 n1 topn lsbn vcm sample reset pd vdda 0 sampler
+xsamplep vinp p16 p8 p4 p2 p1 topp lsbp vcm half sample reset pd vdda 0 sampler
+xsamplen vinn n16 n8 n4 n2 n1 topn lsbn vcm half sample reset pd vdda 0 sampler
 """
 
 
