@@ -101,8 +101,8 @@ tran 0.1n 10800n 0 1n uic
 * settling and boost just before the sampling instants, the cycle-3 falling edges
 let top_diff_p = v(topp) - v(vcm)
 let top_diff_n = v(topn) - v(vcm)
-let lsb_diff_p = v(lsbp) - v(vcm)
-let lsb_diff_n = v(lsbn) - v(vcm)
+let lsb_diff_p = v(lsbp) - v(half)
+let lsb_diff_n = v(lsbn) - v(half)
 let plate_diff = abs(v(p16) - v(vinp))
 let plate_diff = (plate_diff + abs(v(p8) - v(vinp)) + abs(plate_diff - abs(v(p8) - v(vinp))))/2
 let plate_diff = (plate_diff + abs(v(p4) - v(vinp)) + abs(plate_diff - abs(v(p4) - v(vinp))))/2
@@ -114,7 +114,7 @@ let plate_diff = (plate_diff + abs(v(n4) - v(vinn)) + abs(plate_diff - abs(v(n4)
 let plate_diff = (plate_diff + abs(v(n2) - v(vinn)) + abs(plate_diff - abs(v(n2) - v(vinn))))/2
 let plate_diff = (plate_diff + abs(v(n1) - v(vinn)) + abs(plate_diff - abs(v(n1) - v(vinn))))/2
 let boost_top = v(xsamplep.tg) - v(vcm)
-let boost_lsb = v(xsamplep.lg) - v(vcm)
+let boost_lsb = v(xsamplep.lg) - v(half)
 meas tran top_p_wake find top_diff_p at=468.75n
 meas tran top_n_wake find top_diff_n at=468.75n
 meas tran lsb_p_wake find lsb_diff_p at=468.75n
@@ -180,7 +180,7 @@ echo "lsb_error_mv = $&lsb_error_mv"
 echo "plate_error_mv = $&plate_error_mv"
 echo "pd_current_ua = $&pd_current_ua"
 
-* reset gates' boost above VCM on side P, and its lowest share of the boost in a run
+* reset gates' boost above their levels (VCM, half) on side P, and its lowest share of the boost in a run
 echo "boost_top_wake_v = $&boost_top_wake"
 echo "boost_top_run_v = $&boost_top_run"
 echo "boost_top_idle_v = $&boost_top_idle"
@@ -279,6 +279,7 @@ let stress = (stress + abs(v(xsamplep.son)-v(xsamplep.sbot)) + abs(stress - abs(
 let stress = (stress + abs(v(vdda)-v(xsamplep.sx)) + abs(stress - abs(v(vdda)-v(xsamplep.sx))))/2
 let stress = (stress + abs(v(xsamplep.son_b)-v(xsamplep.sx)) + abs(stress - abs(v(xsamplep.son_b)-v(xsamplep.sx))))/2
 let stress = (stress + abs(v(xsamplep.son_b)-v(vssa)) + abs(stress - abs(v(xsamplep.son_b)-v(vssa))))/2
+let stress = (stress + abs(v(pd)-v(xsamplep.sx)) + abs(stress - abs(v(pd)-v(xsamplep.sx))))/2
 let stress = (stress + abs(v(xsamplep.sg)-v(p16)) + abs(stress - abs(v(xsamplep.sg)-v(p16))))/2
 let stress = (stress + abs(v(xsamplep.sg)-v(p8)) + abs(stress - abs(v(xsamplep.sg)-v(p8))))/2
 let stress = (stress + abs(v(xsamplep.sg)-v(p4)) + abs(stress - abs(v(xsamplep.sg)-v(p4))))/2
@@ -297,6 +298,7 @@ let stress = (stress + abs(v(xsamplep.ron)-v(vdda)) + abs(stress - abs(v(xsample
 let stress = (stress + abs(v(xsamplep.ron)-v(xsamplep.tbot)) + abs(stress - abs(v(xsamplep.ron)-v(xsamplep.tbot))))/2
 let stress = (stress + abs(v(vdda)-v(xsamplep.tx)) + abs(stress - abs(v(vdda)-v(xsamplep.tx))))/2
 let stress = (stress + abs(v(xsamplep.ron_b)-v(xsamplep.tx)) + abs(stress - abs(v(xsamplep.ron_b)-v(xsamplep.tx))))/2
+let stress = (stress + abs(v(pd)-v(xsamplep.tx)) + abs(stress - abs(v(pd)-v(xsamplep.tx))))/2
 let stress = (stress + abs(v(xsamplep.tg)-v(topp)) + abs(stress - abs(v(xsamplep.tg)-v(topp))))/2
 let stress = (stress + abs(v(xsamplep.rgnd)-v(xsamplep.lbot)) + abs(stress - abs(v(xsamplep.rgnd)-v(xsamplep.lbot))))/2
 let stress = (stress + abs(v(xsamplep.lg)-v(vdda)) + abs(stress - abs(v(xsamplep.lg)-v(vdda))))/2
@@ -309,6 +311,7 @@ let stress = (stress + abs(v(xsamplep.ron)-v(xsamplep.lp)) + abs(stress - abs(v(
 let stress = (stress + abs(v(xsamplep.ron)-v(xsamplep.lbot)) + abs(stress - abs(v(xsamplep.ron)-v(xsamplep.lbot))))/2
 let stress = (stress + abs(v(vdda)-v(xsamplep.lx)) + abs(stress - abs(v(vdda)-v(xsamplep.lx))))/2
 let stress = (stress + abs(v(xsamplep.ron_b)-v(xsamplep.lx)) + abs(stress - abs(v(xsamplep.ron_b)-v(xsamplep.lx))))/2
+let stress = (stress + abs(v(pd)-v(xsamplep.lx)) + abs(stress - abs(v(pd)-v(xsamplep.lx))))/2
 let stress = (stress + abs(v(xsamplep.lg)-v(lsbp)) + abs(stress - abs(v(xsamplep.lg)-v(lsbp))))/2
 let vds = (vds + abs(v(xsamplep.pd_b)-v(vssa)) + abs(vds - abs(v(xsamplep.pd_b)-v(vssa))))/2
 let vds = (vds + abs(v(xsamplep.pd_b)-v(vdda)) + abs(vds - abs(v(xsamplep.pd_b)-v(vdda))))/2
@@ -446,6 +449,7 @@ let stress = (stress + abs(v(xsamplen.son)-v(xsamplen.sbot)) + abs(stress - abs(
 let stress = (stress + abs(v(vdda)-v(xsamplen.sx)) + abs(stress - abs(v(vdda)-v(xsamplen.sx))))/2
 let stress = (stress + abs(v(xsamplen.son_b)-v(xsamplen.sx)) + abs(stress - abs(v(xsamplen.son_b)-v(xsamplen.sx))))/2
 let stress = (stress + abs(v(xsamplen.son_b)-v(vssa)) + abs(stress - abs(v(xsamplen.son_b)-v(vssa))))/2
+let stress = (stress + abs(v(pd)-v(xsamplen.sx)) + abs(stress - abs(v(pd)-v(xsamplen.sx))))/2
 let stress = (stress + abs(v(xsamplen.sg)-v(n16)) + abs(stress - abs(v(xsamplen.sg)-v(n16))))/2
 let stress = (stress + abs(v(xsamplen.sg)-v(n8)) + abs(stress - abs(v(xsamplen.sg)-v(n8))))/2
 let stress = (stress + abs(v(xsamplen.sg)-v(n4)) + abs(stress - abs(v(xsamplen.sg)-v(n4))))/2
@@ -464,6 +468,7 @@ let stress = (stress + abs(v(xsamplen.ron)-v(vdda)) + abs(stress - abs(v(xsample
 let stress = (stress + abs(v(xsamplen.ron)-v(xsamplen.tbot)) + abs(stress - abs(v(xsamplen.ron)-v(xsamplen.tbot))))/2
 let stress = (stress + abs(v(vdda)-v(xsamplen.tx)) + abs(stress - abs(v(vdda)-v(xsamplen.tx))))/2
 let stress = (stress + abs(v(xsamplen.ron_b)-v(xsamplen.tx)) + abs(stress - abs(v(xsamplen.ron_b)-v(xsamplen.tx))))/2
+let stress = (stress + abs(v(pd)-v(xsamplen.tx)) + abs(stress - abs(v(pd)-v(xsamplen.tx))))/2
 let stress = (stress + abs(v(xsamplen.tg)-v(topn)) + abs(stress - abs(v(xsamplen.tg)-v(topn))))/2
 let stress = (stress + abs(v(xsamplen.rgnd)-v(xsamplen.lbot)) + abs(stress - abs(v(xsamplen.rgnd)-v(xsamplen.lbot))))/2
 let stress = (stress + abs(v(xsamplen.lg)-v(vdda)) + abs(stress - abs(v(xsamplen.lg)-v(vdda))))/2
@@ -476,6 +481,7 @@ let stress = (stress + abs(v(xsamplen.ron)-v(xsamplen.lp)) + abs(stress - abs(v(
 let stress = (stress + abs(v(xsamplen.ron)-v(xsamplen.lbot)) + abs(stress - abs(v(xsamplen.ron)-v(xsamplen.lbot))))/2
 let stress = (stress + abs(v(vdda)-v(xsamplen.lx)) + abs(stress - abs(v(vdda)-v(xsamplen.lx))))/2
 let stress = (stress + abs(v(xsamplen.ron_b)-v(xsamplen.lx)) + abs(stress - abs(v(xsamplen.ron_b)-v(xsamplen.lx))))/2
+let stress = (stress + abs(v(pd)-v(xsamplen.lx)) + abs(stress - abs(v(pd)-v(xsamplen.lx))))/2
 let stress = (stress + abs(v(xsamplen.lg)-v(lsbn)) + abs(stress - abs(v(xsamplen.lg)-v(lsbn))))/2
 let vds = (vds + abs(v(xsamplen.pd_b)-v(vssa)) + abs(vds - abs(v(xsamplen.pd_b)-v(vssa))))/2
 let vds = (vds + abs(v(xsamplen.pd_b)-v(vdda)) + abs(vds - abs(v(xsamplen.pd_b)-v(vdda))))/2

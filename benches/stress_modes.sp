@@ -26,7 +26,8 @@ vstart start 0 pwl(0 0 220n 0 220.1n {vdd} 1280n {vdd} 1280.1n 0 2595n 0 2595.1n
 
 .control
 set num_threads=1
-save code valid vdda xadc.topp xadc.topn xadc.lsbp xadc.lsbn xadc.vcm xadc.p16 xadc.n16
+save code valid vdda xadc.topp xadc.topn xadc.lsbp xadc.lsbn xadc.vcm xadc.half
++ xadc.p16 xadc.p8 xadc.p4 xadc.p2 xadc.p1 xadc.n16 xadc.n8 xadc.n4 xadc.n2 xadc.n1
 + xadc.xsamplep.sg xadc.xsamplen.sg xadc.xsamplep.vs xadc.xsamplen.vs
 + xadc.xsamplep.tg xadc.xsamplen.tg xadc.xsamplep.lg xadc.xsamplen.lg
 tran 1n 4300n uic
@@ -47,43 +48,67 @@ echo "vref_v = $&reference"
 echo "vdda_v = $&supply"
 
 * gate-to-channel voltage of the boosted NMOS switches, the gate against each
-* terminal, from enable to the end of the run
-let sample_plate_p = v(xadc.xsamplep.sg) - v(xadc.p16)
-let sample_plate_n = v(xadc.xsamplen.sg) - v(xadc.n16)
+* terminal, every plate's sampling switch on its own, from enable to the end of the run
+let sample_plate16_p = v(xadc.xsamplep.sg) - v(xadc.p16)
+let sample_plate16_n = v(xadc.xsamplen.sg) - v(xadc.n16)
+let sample_plate8_p = v(xadc.xsamplep.sg) - v(xadc.p8)
+let sample_plate8_n = v(xadc.xsamplen.sg) - v(xadc.n8)
+let sample_plate4_p = v(xadc.xsamplep.sg) - v(xadc.p4)
+let sample_plate4_n = v(xadc.xsamplen.sg) - v(xadc.n4)
+let sample_plate2_p = v(xadc.xsamplep.sg) - v(xadc.p2)
+let sample_plate2_n = v(xadc.xsamplen.sg) - v(xadc.n2)
+let sample_plate1_p = v(xadc.xsamplep.sg) - v(xadc.p1)
+let sample_plate1_n = v(xadc.xsamplen.sg) - v(xadc.n1)
 let sample_input_p = v(xadc.xsamplep.sg) - v(xadc.xsamplep.vs)
 let sample_input_n = v(xadc.xsamplen.sg) - v(xadc.xsamplen.vs)
 let reset_top_p = v(xadc.xsamplep.tg) - v(xadc.topp)
 let reset_top_n = v(xadc.xsamplen.tg) - v(xadc.topn)
-let reset_lsb_p = v(xadc.xsamplep.lg) - v(xadc.lsbp)
-let reset_lsb_n = v(xadc.xsamplen.lg) - v(xadc.lsbn)
 let reset_vcm_p = v(xadc.xsamplep.tg) - v(xadc.vcm)
 let reset_vcm_n = v(xadc.xsamplen.tg) - v(xadc.vcm)
-let reset_lsb_vcm_p = v(xadc.xsamplep.lg) - v(xadc.vcm)
-let reset_lsb_vcm_n = v(xadc.xsamplen.lg) - v(xadc.vcm)
-meas tran stress_sample_plate_p max sample_plate_p from=100n to=4300n
-meas tran stress_sample_plate_n max sample_plate_n from=100n to=4300n
+let reset_lsb_p = v(xadc.xsamplep.lg) - v(xadc.lsbp)
+let reset_lsb_n = v(xadc.xsamplen.lg) - v(xadc.lsbn)
+let reset_lsb_half_p = v(xadc.xsamplep.lg) - v(xadc.half)
+let reset_lsb_half_n = v(xadc.xsamplen.lg) - v(xadc.half)
+meas tran stress_sample_plate16_p max sample_plate16_p from=100n to=4300n
+meas tran stress_sample_plate16_n max sample_plate16_n from=100n to=4300n
+meas tran stress_sample_plate8_p max sample_plate8_p from=100n to=4300n
+meas tran stress_sample_plate8_n max sample_plate8_n from=100n to=4300n
+meas tran stress_sample_plate4_p max sample_plate4_p from=100n to=4300n
+meas tran stress_sample_plate4_n max sample_plate4_n from=100n to=4300n
+meas tran stress_sample_plate2_p max sample_plate2_p from=100n to=4300n
+meas tran stress_sample_plate2_n max sample_plate2_n from=100n to=4300n
+meas tran stress_sample_plate1_p max sample_plate1_p from=100n to=4300n
+meas tran stress_sample_plate1_n max sample_plate1_n from=100n to=4300n
 meas tran stress_sample_input_p max sample_input_p from=100n to=4300n
 meas tran stress_sample_input_n max sample_input_n from=100n to=4300n
 meas tran stress_reset_top_p max reset_top_p from=100n to=4300n
 meas tran stress_reset_top_n max reset_top_n from=100n to=4300n
-meas tran stress_reset_lsb_p max reset_lsb_p from=100n to=4300n
-meas tran stress_reset_lsb_n max reset_lsb_n from=100n to=4300n
 meas tran stress_reset_vcm_p max reset_vcm_p from=100n to=4300n
 meas tran stress_reset_vcm_n max reset_vcm_n from=100n to=4300n
-meas tran stress_reset_lsb_vcm_p max reset_lsb_vcm_p from=100n to=4300n
-meas tran stress_reset_lsb_vcm_n max reset_lsb_vcm_n from=100n to=4300n
-echo "stress_sample_plate_p = $&stress_sample_plate_p"
-echo "stress_sample_plate_n = $&stress_sample_plate_n"
+meas tran stress_reset_lsb_p max reset_lsb_p from=100n to=4300n
+meas tran stress_reset_lsb_n max reset_lsb_n from=100n to=4300n
+meas tran stress_reset_lsb_half_p max reset_lsb_half_p from=100n to=4300n
+meas tran stress_reset_lsb_half_n max reset_lsb_half_n from=100n to=4300n
+echo "stress_sample_plate16_p = $&stress_sample_plate16_p"
+echo "stress_sample_plate16_n = $&stress_sample_plate16_n"
+echo "stress_sample_plate8_p = $&stress_sample_plate8_p"
+echo "stress_sample_plate8_n = $&stress_sample_plate8_n"
+echo "stress_sample_plate4_p = $&stress_sample_plate4_p"
+echo "stress_sample_plate4_n = $&stress_sample_plate4_n"
+echo "stress_sample_plate2_p = $&stress_sample_plate2_p"
+echo "stress_sample_plate2_n = $&stress_sample_plate2_n"
+echo "stress_sample_plate1_p = $&stress_sample_plate1_p"
+echo "stress_sample_plate1_n = $&stress_sample_plate1_n"
 echo "stress_sample_input_p = $&stress_sample_input_p"
 echo "stress_sample_input_n = $&stress_sample_input_n"
 echo "stress_reset_top_p = $&stress_reset_top_p"
 echo "stress_reset_top_n = $&stress_reset_top_n"
-echo "stress_reset_lsb_p = $&stress_reset_lsb_p"
-echo "stress_reset_lsb_n = $&stress_reset_lsb_n"
 echo "stress_reset_vcm_p = $&stress_reset_vcm_p"
 echo "stress_reset_vcm_n = $&stress_reset_vcm_n"
-echo "stress_reset_lsb_vcm_p = $&stress_reset_lsb_vcm_p"
-echo "stress_reset_lsb_vcm_n = $&stress_reset_lsb_vcm_n"
+echo "stress_reset_lsb_p = $&stress_reset_lsb_p"
+echo "stress_reset_lsb_n = $&stress_reset_lsb_n"
+echo "stress_reset_lsb_half_p = $&stress_reset_lsb_half_p"
+echo "stress_reset_lsb_half_n = $&stress_reset_lsb_half_n"
 .endc
 
 .end

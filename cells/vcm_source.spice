@@ -48,7 +48,7 @@ xr_fast_3b fast_half fast_d vssa rppd w=10u l=18.75u b=0 $ half unit
 * leg's 490 ohm between the two taps shorts the weak leg's 39 kohm, and both nodes sat at
 * 0.56 V. The switch carries only the LSB nodes' charge, and its long channel keeps a low
 * threshold at 0.5 V for ss_cold.
-xm_fast_half half fast_en fast_half vssa sg13_lv_nmos w=10u l=0.5u ng=2 as=1.5p ad=3p ps=11.5u pd=13u $ about 2 kohm at ss_cold
+xm_fast_half half fast_en fast_half vssa sg13_lv_nmos w=10u l=0.5u ng=2 as=3p ad=1.5p ps=11.2u pd=5.6u $ about 2 kohm at ss_cold
 xr_fast_4 fast_d fast_e vssa rppd w=10u l=37.5u b=0 $ 80 times the weak unit's conductance
 xr_fast_5 fast_e fast_trim vssa rppd w=10u l=37.5u b=0 $ 80 times the weak unit's conductance
 

@@ -42,13 +42,42 @@ def worst(figures, names):
     return name, figures[name]
 
 
-# gate-to-channel stress of the sampling and reset switches, as the converter
-# testbenches print it
-SWITCH_STRESS = [
-    f"stress_{pair}_{side}"
-    for pair in ("sample_plate", "sample_input", "reset_top", "reset_lsb", "reset_vcm", "reset_lsb_vcm")
-    for side in ("p", "n")
-]
+# Gate-to-channel stress of the sampling and reset switches, as the converter
+# testbenches print it. Each pair is the gate against one terminal, on side p or
+# n of the core instance xadc. Every plate has its own sampling switch.
+PLATES = ("16", "8", "4", "2", "1")
+SWITCH_PAIRS = {
+    **{f"sample_plate{plate}": ("xadc.xsample{side}.sg", "xadc.{side}" + plate) for plate in PLATES},
+    "sample_input": ("xadc.xsample{side}.sg", "xadc.xsample{side}.vs"),
+    "reset_top": ("xadc.xsample{side}.tg", "xadc.top{side}"),
+    "reset_vcm": ("xadc.xsample{side}.tg", "xadc.vcm"),
+    "reset_lsb": ("xadc.xsample{side}.lg", "xadc.lsb{side}"),
+    "reset_lsb_half": ("xadc.xsample{side}.lg", "xadc.half"),
+}
+SWITCH_STRESS = [f"stress_{pair}_{side}" for pair in SWITCH_PAIRS for side in ("p", "n")]
+
+
+def switch_stress_deck(start, stop):
+    """ngspice lines that print every figure of SWITCH_STRESS over a window in ns."""
+    lets, measures, echoes = [], [], []
+    for pair, (gate, other) in SWITCH_PAIRS.items():
+        for side in ("p", "n"):
+            name = f"{pair}_{side}"
+            lets.append(f"let {name} = v({gate.format(side=side)}) - v({other.format(side=side)})")
+            measures.append(f"meas tran stress_{name} max {name} from={start}n to={stop}n")
+            echoes.append(f'echo "stress_{name} = $&stress_{name}"')
+    return lets + measures + echoes
+
+
+def switch_stress_nodes():
+    """The nodes that switch_stress_deck reads, for a save line."""
+    nodes = []
+    for gate, other in SWITCH_PAIRS.values():
+        for side in ("p", "n"):
+            for node in (gate.format(side=side), other.format(side=side)):
+                if node not in nodes:
+                    nodes.append(node)
+    return nodes
 
 
 def switch_stress_lines(figures):

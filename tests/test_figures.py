@@ -63,3 +63,53 @@ def test_switch_stress_needs_every_pair():
     figures["vdda_v"] = 1.2
     with pytest.raises(KeyError):
         switch_stress_lines(figures)
+
+
+from pathlib import Path  # noqa: E402
+
+from measure.figures import PLATES, switch_stress_deck, switch_stress_nodes  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_every_plate_switch_is_probed_on_both_sides():
+    for plate in PLATES:
+        for side in "pn":
+            assert f"stress_sample_plate{plate}_{side}" in SWITCH_STRESS
+    lines = switch_stress_deck(100, 200)
+    for plate in PLATES:
+        assert f"let sample_plate{plate}_n = v(xadc.xsamplen.sg) - v(xadc.n{plate})" in lines
+
+
+def test_lsb_reset_switch_is_judged_against_its_own_level():
+    lines = switch_stress_deck(100, 200)
+    assert "let reset_lsb_half_p = v(xadc.xsamplep.lg) - v(xadc.half)" in lines
+    assert not any("lg) - v(xadc.vcm)" in line for line in lines)
+
+
+def test_deck_lines_print_every_figure_once():
+    lines = switch_stress_deck(100, 200)
+    for name in SWITCH_STRESS:
+        assert sum(line.startswith(f'echo "{name} = ') for line in lines) == 1
+        assert f"meas tran {name} max {name[len('stress_'):]} from=100n to=200n" in lines
+
+
+def _saved(deck):
+    words = []
+    lines = deck.splitlines()
+    start = next(k for k, line in enumerate(lines) if line.startswith("save "))
+    words += lines[start].split()[1:]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    return words
+
+
+@pytest.mark.parametrize("deck, start, stop", [("convert.sp", 562.5, 8562.5), ("stress_modes.sp", 100, 4300)])
+def test_converter_decks_hold_the_shared_stress_lines(deck, start, stop):
+    text = (ROOT / "benches" / deck).read_text()
+    assert "\n".join(switch_stress_deck(start, stop)) in text
+    saved = _saved(text)
+    for node in switch_stress_nodes():
+        assert node in saved
