@@ -48,7 +48,7 @@ xm_ron_p3 ron_b pd_b vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15
 xm_ron_n1 ron_m1 reset vssa vssa sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u $ stack of 3
 xm_ron_n2 ron_m2 en_slow ron_m1 vssa sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u $ stack of 3
 xm_ron_n3 ron_b pd_b ron_m2 vssa sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u $ stack of 3
-xc_ron_b ron_b vssa cap_cmim w=4u l=4u $ about 25 fF, against the bump from pd_b falling while the stack lets go
+xc_ron_b ron_b vssa cap_cmim w=3u l=3u $ about 14 fF, against the bump from pd_b falling while the stack lets go
 xm_ron_inv_n ron ron_b vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ drives both pass controls and the delay
 xm_ron_inv_p ron ron_b vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ drives both pass controls and the delay
 
@@ -100,9 +100,8 @@ xm_sb_pup sp son vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps
 xm_sb_pdn sp son sbot vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ starts the pass device
 xm_sb_keep sp sg sbot vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ holds the pass gate at vs
 xc_sb_pass sp vssa cap_cmim w=3u l=3u $ about 14 fF, slows the pass device's turn-on, which dragged the bottom plate 67 mV below VSS
-xc_sb_even son sg cap_cmim w=2u l=2u $ about 6 fF, cancels the kick from son_b and sp falling as tracking starts, as at the reset gates
-xm_sb_off1 sg vdda sx vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=1.8p ad=0.9p ps=7.2u pd=3.6u $ cascode, keeps the lower device under VDDA, wide to cut in 0.5 ns
-xm_sb_off2 sx son_b vssa vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=1.8p ad=0.9p ps=7.2u pd=3.6u $ fast gate discharge, wide so that input steps kick the held gate little
+xm_sb_off1 sg vdda sx vssa sg13_lv_nmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u $ cascode, keeps the lower device under VDDA, wide to cut in 0.5 ns
+xm_sb_off2 sx son_b vssa vssa sg13_lv_nmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u $ fast gate discharge
 xm_sb_off3 sx pd vssa vssa sg13_lv_nmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u $ holds the gate harder while the plates fall in pd
 
 * bottom-plate switches, one 1 um device a unit
@@ -143,11 +142,10 @@ cw_sg sg vssa 20f
 
 * top reset boost
 * As reset rises, the discharge lets go of each reset gate before its pass device conducts,
-* and ron_b and the pass device's gate, both falling, kicked the floating gate 60 mV below VSS
-* against its boost plate at VDDA. A small capacitor from ron, rising at the same moment,
-* lifts the gate a little more than they pull it down. Holding the gate 1 ns longer instead
-* drained the boost capacitor through the pass device. In pd a device on pd itself discharges
-* the gate at once, before the falling plates drag the top nodes down.
+* and ron_b and the pass device's gate, both falling, kick the floating gate below VSS against
+* its boost plate at VDDA (60 mV at ss_cold). A capacitor on the gate damps the kick, as the
+* trim does on the LSB side. Holding the gate longer instead drained the boost capacitor
+* through the pass device.
 xc_tb tt tbot cap_cmim w=14u l=14u $ 0.3 pF, about 10x the switch gate
 xm_tb_bot tbot rgnd vssa vssa sg13_lv_nmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u $ holds the bottom plate near VSS while the gate charges
 xm_tb_chg vdda tg tt tt sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ recharge
@@ -156,11 +154,11 @@ xm_tb_pass tg tp tt tt sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd
 xm_tb_pup tp ron vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ pass device off
 xm_tb_pdn tp ron tbot vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ starts the pass device
 xm_tb_keep tp tg tbot vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ holds the pass gate at vcm
+xc_tb_damp tg vssa cap_cmim w=3u l=3u $ about 14 fF against the 0.3 pF boost
 xc_tb_pass tp vssa cap_cmim w=3u l=3u $ about 14 fF, damps the kick from the pass controls' edges
-xm_tb_off1 tg vdda tx vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode
+xm_tb_off1 tg vdda tx vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ cascode
 xm_tb_off2 tx ron_b vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ gate discharge
-xc_tb_even ron tg cap_cmim w=1.5u l=1.5u $ about 3.6 fF, cancels the kick from ron_b and tp falling
-xm_tb_off3 tx pd vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ gate discharge at once in pd
+xm_tb_off3 tx pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ holds the gate harder while the plates fall in pd
 
 * top reset switch, two fingers around one drain
 xm_rt top tg vcm vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=1.8p ad=0.9p ps=7.2u pd=3.6u $ 1 ns on the top node, about 4 fF on it
@@ -179,13 +177,13 @@ xm_lb_pup lp ron vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps
 xm_lb_pdn lp ron lbot vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ starts the pass device
 xm_lb_keep lp lg lbot vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ holds the pass gate at the reset level
 xc_lb_pass lp vssa cap_cmim w=3u l=3u $ about 14 fF, damps the kick from the pass controls' edges
-xm_lb_off1 lg vdda lx vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode
+xm_lb_off1 lg vdda lx vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ cascode
 xm_lb_off2 lx ron_b vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ gate discharge
-xc_lb_even ron lg cap_cmim w=1.5u l=1.5u $ about 3.6 fF, cancels the kick from ron_b and lp falling
-xm_lb_off3 lx pd vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ gate discharge at once in pd
-* Trim the LSB boost to about 0.91 of VCM + VDDA. Parking the plates kicks VCM up at the
-* moment reset rises, the gate follows VCM at once and the 9.6 pF LSB node lags behind, so a
-* full boost put up to 6% more than VDDA across this switch.
+xm_lb_off3 lx pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ holds the gate harder while the plates fall in pd
+* Trim the LSB boost to about 0.91 of its level + VDDA. While the boost was lifted from VCM,
+* parking the plates kicked VCM up at the moment reset rose, the gate followed at once and the
+* 9.6 pF LSB node lagged behind, so a full boost put up to 6% more than VDDA across this switch.
+* The trim also damps the kicks on the gate as reset rises, as at the top reset gate.
 xc_lb_trim lg vssa cap_cmim w=3u l=3u $ about 14 fF against the 0.22 pF boost
 
 * LSB reset switch
