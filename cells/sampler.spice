@@ -1,4 +1,4 @@
-* Bootstrapped bottom-plate sampler and VCM reset switches, one side
+* Bootstrapped bottom-plate sampler and the top and LSB reset switches, one side
 
 .subckt sampler vin b16 b8 b4 b2 b1 top lsb vcm half sample reset pd vdda vssa
 
@@ -167,7 +167,8 @@ xm_rt top tg vcm vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=1.8p ad=0.9p ps=7.2u pd=
 * The LSB nodes are reset to half of VREF, not to VCM. They are no comparator inputs, and the
 * bridge's constant charge is the same on both sides, so the level moves no code. From VCM the
 * N array's step to 111111 at cycle 4 lifted its node near 1.1 V, above VDDA at ss_cold and
-* against an off reset gate, for every MSB decision. From VREF/2 both nodes stay within 0 to 1 V.
+* against an off reset gate, for every MSB decision. From VREF/2 both nodes stay within about
+* -0.1 V and 1.0 V.
 xc_lb lt lbot cap_cmim w=12u l=12u $ 0.22 pF, about 10x the switch gate
 xm_lb_bot lbot rgnd vssa vssa sg13_lv_nmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u $ holds the bottom plate near VSS while the gate charges
 xm_lb_chg vdda lg lt lt sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ recharge
