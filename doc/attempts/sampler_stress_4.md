@@ -29,13 +29,13 @@ Each figure is from `signoff sim signoff/adc.toml sampler --corner C --samples 0
 
 | corner | stress_ratio | largest pairs | vds_ratio | time |
 |---|---|---|---|---|
-| tt | 1.039 | as reset rises from idle before conversion I (7.28 µs) | 1.431 | 300 s |
+| tt | 1.039 | LSB reset gate 46 mV below VSS against its boost plate at VDDA, and the top reset gate 43 mV, as reset rises from idle (0.28 and 7.28 µs) | 1.431 | 300 s |
 | ss_cold | 1.038 | sampling gate 41 mV below VSS against VDDA (the cascode's gate) and its boost plate, as the input steps by 1 V in 0.1 ns (0.85 and 2.80 µs) | 1.581 | 267 s |
 | ff_hot | 1.043 | sampling gate 57 mV below VSS as the plates fall after enable falls behind a full-scale conversion (8.23 µs) | 1.277 | 279 s |
 
 For comparison, attempt 3 gave 1.059, 1.063 and 1.056. At every corner the largest drain-to-source voltage is the sampling gate discharge's cascode (xm_sb_off1) as it starts, with the gate still at VIN plus the boost and its source already pulled to VSS. The next is the 1-unit plate's sampling switch on side N, 1.47 VDDA at ss_cold as enable falls in conversion P.
 
-The testbench's other figures did not move much. At ss_cold the top error is 0.21 mV, the LSB error (now against `half`) 1.30 mV, the plate error 3.28 mV and the lowest boost share 0.998, and the power-down current is 0.3 nA. At tt the top reset gate stands 1.054 V above VCM while reset is high. It stood 1.128 V above it before the damping capacitor.
+The testbench's other figures did not move much. At ss_cold the top error is 0.21 mV (0.20 mV with the cell and testbench of attempt 3, rerun on this machine), the LSB error, now against `half`, 1.30 mV (1.29 mV against VCM), the plate error 3.28 mV (3.88 mV) and the lowest boost share 0.998 (0.998), and the power-down current is 0.3 nA (0.4 nA). At tt the top reset gate stands 1.054 V above VCM while reset is high. It stood 1.128 V above it before the damping capacitor.
 
 In the convert testbench at tt the LSB nodes now stay within −0.11 V and 1.02 V (P from −0.11 to 0.96 V, N from −0.08 to 1.02 V). The swing of each node is about 1.13 V wide with the top node's share through the bridge, so a level of VREF/2 puts it a little below VSS at the bottom, far from forward bias, and below VDDA at ss_cold at the top.
 
