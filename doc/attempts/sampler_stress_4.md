@@ -30,7 +30,7 @@ Each figure is from `signoff sim signoff/adc.toml sampler --corner C --samples 0
 | corner | stress_ratio | largest pairs | vds_ratio | time |
 |---|---|---|---|---|
 | tt | 1.039 | LSB reset gate 46 mV below VSS against its boost plate at VDDA, and the top reset gate 43 mV, as reset rises from idle (0.28 and 7.28 µs) | 1.431 | 300 s |
-| ss_cold | 1.038 | sampling gate 41 mV below VSS against VDDA (the cascode's gate) and its boost plate, as the input steps by 1 V in 0.1 ns (0.85 and 2.80 µs) | 1.581 | 267 s |
+| ss_cold | 1.038 | sampling gate 41 mV below VSS against VDDA on the cascode's gate and on its boost plate, as the input steps by 1 V in 0.1 ns (0.85 and 2.80 µs) and as tracking starts (0.29 and 1.29 µs) | 1.581 | 267 s |
 | ff_hot | 1.043 | sampling gate 57 mV below VSS as the plates fall after enable falls behind a full-scale conversion (8.23 µs) | 1.277 | 279 s |
 
 For comparison, attempt 3 gave 1.059, 1.063 and 1.056. At every corner the largest drain-to-source voltage is the sampling gate discharge's cascode (xm_sb_off1) as it starts, with the gate still at VIN plus the boost and its source already pulled to VSS. The next is the 1-unit plate's sampling switch on side N, 1.47 VDDA at ss_cold as enable falls in conversion P.
@@ -41,4 +41,4 @@ In the convert testbench at tt the LSB nodes now stay within −0.11 V and 1.02 
 
 ## Analysis
 
-The LSB node no longer appears among the largest pairs at any corner. What is left are dips of 40 to 60 mV below VSS on nodes that are held at VSS and face VDDA across a gate: the sampling gate (against the cascode's gate at VDDA and against its boost plate charged to VDDA) during the 1 V input steps and as the plates fall in power-down, the reset gates as reset rises from idle, and the logic node ron_b as pd_b falls. A node held by a device has to move to carry the current that an edge couples into it, so capacitance, firmer holds and slower edges shrink the dip and cannot remove it. With the limit at exactly VDDA, every such node misses by its dip. Meeting the row would need margin built into the bootstrap, for example boost capacitors charged a little below VDDA at the cost of overdrive at ss_cold. That was not tried in this attempt, so the row stays pending with these figures.
+The LSB node no longer appears among the largest pairs at any corner. What is left are dips of 40 to 60 mV below VSS on nodes that are held at VSS and face VDDA across a gate: the sampling gate (against the cascode's gate at VDDA and against its boost plate charged to VDDA) during the 1 V input steps, as tracking starts and as the plates fall in power-down, the reset gates as reset rises from idle, and the logic node ron_b as pd_b falls. A node held by a device has to move to carry the current that an edge couples into it, so capacitance, firmer holds and slower edges shrink the dip and cannot remove it. With the limit at exactly VDDA, every such node misses by its dip. Meeting the row would need margin built into the bootstrap, for example boost capacitors charged a little below VDDA at the cost of overdrive at ss_cold. That was not tried in this attempt, so the row stays pending with these figures.
