@@ -25,7 +25,7 @@ The testbench judges the same pairs as before: gate against drain and gate again
 
 ## Results
 
-Each figure is from `signoff sim signoff/adc.toml sampler --corner C --samples 0` on the final cell, with the other worker's run beside it on the machine.
+Each figure is from `signoff sim signoff/adc.toml sampler --corner C --samples 0` on the final cell, with a second simulation beside it on the machine.
 
 | corner | stress_ratio | largest pairs | vds_ratio | time |
 |---|---|---|---|---|
@@ -37,7 +37,7 @@ For comparison, attempt 3 gave 1.059, 1.063 and 1.056. At every corner the large
 
 The testbench's other figures did not move much. At ss_cold the top error is 0.21 mV (0.20 mV with the cell and testbench of attempt 3, rerun on this machine), the LSB error, now against `half`, 1.30 mV (1.29 mV against VCM), the plate error 3.28 mV (3.88 mV) and the lowest boost share 0.998 (0.998), and the power-down current is 0.3 nA (0.4 nA). At tt the top reset gate stands 1.054 V above VCM while reset is high. It stood 1.128 V above it before the damping capacitor.
 
-In the convert testbench at tt the LSB nodes now stay within −0.11 V and 1.02 V (P from −0.11 to 0.96 V, N from −0.08 to 1.02 V). The swing of each node is about 1.13 V wide with the top node's share through the bridge, so a level of VREF/2 puts it a little below VSS at the bottom, far from forward bias, and below VDDA at ss_cold at the top.
+In the convert testbench at tt the LSB nodes now stay within −0.11 V and 1.02 V (P from −0.11 to 0.96 V, N from −0.08 to 1.02 V), where the cells of attempt 3, rerun on this machine, went from −0.03 V to 1.11 V. At ss_cold they stay within −0.02 V and 1.01 V. The swing of each node is about 1.13 V wide with the top node's share through the bridge, so a level of VREF/2 puts it a little below VSS at the bottom, far from forward bias, and below VDDA at ss_cold at the top.
 
 ## Analysis
 
