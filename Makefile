@@ -23,7 +23,7 @@ generate:
 	$(PYTHON) cells/cdac_gen.py cells/cdac.spice
 
 # K measured on the core at tt, then the logic's package from it
-K_RUN ?= signoff sim signoff/adc.toml k --corner tt
+K_RUN ?= signoff sim signoff/adc.toml k --corner tt on the extracted cdac drawn by layout/cdac.py, with both samplers
 K_LOG := build/signoff/adc.sim.k/spec/k/tt/command.log
 # The testbench's own row fails while the package is stale, so its exit status is
 # not used here; the generator fails if the run printed no K.
