@@ -39,6 +39,7 @@ pytest:
 
 signoff: rtl gds
 	signoff run signoff/cdac.toml
+	signoff run signoff/comparator.toml
 	signoff run signoff/adc.toml
 
 test: rtl rules pytest signoff

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan had a design review before any circuit was designed, a second one after the first cut, and a third of the plan for the drawn cdac and the model. Each finding is listed with its severity, the fix that was taken and the testbench or run that covers it. Figures for R1 to R9 come from the CI run on a fresh clone of commit 7b4575d. Figures for R10 to R21 come from the CI run on a fresh clone of commit c63593c, whose converter testbenches simulate the extracted cdac. "Open" means the finding is not closed yet and stands in ``signoff/pending``.
+The plan had a design review before any circuit was designed, a second one after the first cut, a third of the plan for the drawn cdac and the model, and a fourth of the landed converter. Each finding is listed with its severity, the fix that was taken and the testbench or run that covers it. Figures for R1 to R9 come from the CI run on a fresh clone of commit 7b4575d. Figures for R10 to R21 come from the CI run on a fresh clone of commit c63593c, whose converter testbenches simulate the extracted cdac. "Open" means the finding is not closed yet and stands in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -44,7 +44,7 @@ Findings of the first review
      - The drawn cdac had no check as a drawn block.
      - minor
      - ``signoff/cdac.toml`` is a configuration of kind analog for the cdac drawn by ``layout/cdac.py``, with DRC, LVS, extraction and the locked row on p.
-     - ``signoff run signoff/cdac.toml`` in CI. DRC finds no error and LVS matches (190 capacitors, 88 shorted dummies dropped). signoff does not judge the locked row itself, because the row has no written reason for a testbench that does not use the supply, and the cdac has none. The project row ``lsb_parasitic_judged`` holds the same figure to the same limit, and the locked row stays in ``signoff/pending`` with that reason.
+     - ``signoff run signoff/cdac.toml`` in CI. DRC finds no error and LVS matches (190 capacitors, 88 shorted dummies dropped). In that run signoff did not judge the locked row itself, because the row had no written reason for a testbench that does not use the supply, and a project row stood in. The lock now gives the reason and signoff judges the locked row (R25).
    * - R7
      - K ignored the coupling between the LSB node and the top node.
      - serious
@@ -107,7 +107,7 @@ Findings of the review of the first cut
      - K and p read off the cdac netlist would be wrong on the extracted array.
      - serious
      - p and c are measured by the cdac testbench on the extracted array, sorting each node's capacitance by its far node. K is measured by the k testbench on the core (extracted cdac with both samplers) at every corner, and ``rtl/sar_k_pkg.sv`` is generated from its result at tt. The netlist reading is gone.
-     - Rows ``lsb_parasitic_judged`` and ``lsb_coupling`` in ``signoff/cdac.toml``, and ``k_match`` (within 0.002, worst 0.00126 at ss_cold in the CI run) in ``signoff/adc.toml``. On the extracted array K is about 1.010, not the 1.0007 the schematic estimates gave, because the LSB node's metal over its own plates adds about 1.3% to every LSB-array unit.
+     - Rows ``lsb_parasitic`` and ``lsb_coupling`` in ``signoff/cdac.toml``, and ``k_match`` (within 0.002, worst 0.00126 at ss_cold in the CI run) in ``signoff/adc.toml``. On the first drawn array K was about 1.010, not the 1.0007 the schematic estimates gave, because the LSB node's metal over its own plates added about 1.3% to every LSB-array unit (R22).
    * - R13
      - Comparator noise rises at the hot corner.
      - minor
@@ -166,6 +166,76 @@ Findings of the review of the plan for the drawn cdac and the model
      - minor
      - No run over 10 minutes on one core: the convert testbench starts its conversions 500 ns earlier and reads each code sooner (8.78 µs instead of 9.6 µs). Faults aim at short testbenches (dac_driver, k), and the crossing cases are project rows on short block testbenches (``vcm_level``), never new corners.
      - The testbench times of the CI run, in the README. With the model, agreement, logic and flow testbenches and four faults the run took 38.7 minutes on 8 cores (233 CPU-minutes), and the agree and convert runs took up to 11.6 and 10.4 minutes each under that load.
+
+Findings of the review of the landed converter
+----------------------------------------------
+
+Figures for R22 to R32 come from the CI run named in the README, whose converter testbenches simulate the extracted cdac and the extracted comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The drawn LSB units and the bridge were 1.3% larger than the MSB units (153.8 fF against 151.8 fF at tt), because the LSB node's TopMetal1 strip covered each LSB unit's whole bottom plate. K read 1.0105 and every 32-code boundary carried about −0.33 LSB of DNL that the rounding could not remove.
+     - serious
+     - Every unit (MSB, LSB, bridge and dummy) is one cell: the same bottom plate and tab, a 1.9 µm TopMetal1 pad with one Vmim inside the MIM at the edge facing its TopMetal2 line, and the same routes out. The LSB node now runs on TopMetal2 lines like the top nodes, which raised p from 0.15 to about 0.29 unit. K is 0.9947 at tt, so the correction rounds down at every odd L and the boundary step is the shortfall 32p/(64+p), about +0.16 LSB. The worst DNL of the 100 draws did not fall (0.494 before, 0.513 after at ff_hot), because the boundary step changed sign and now adds to the worst draw's largest random step.
+     - Row ``unit_match`` in ``signoff/cdac.toml`` (LSB unit and bridge within 0.1% of the MSB unit), ``k_match``, ``dnl`` and ``agreement``.
+   * - R23
+     - The wake-up rows passed a first conversion up to 20 codes wrong, because the fine code cancels a wrong decision with its own residue.
+     - serious
+     - ``measure/residue.py`` takes the residue after the last decision from the fine code and the final plates. A wake-up conversion whose residue lies more than one LSB-array step (K/2 LSB) from zero, or whose code lies more than 1 from the settled code, is judged by its code against the settled input, never by the fine code. A settled conversion that did not converge fails the testbench.
+     - ``tests/test_residue.py`` (wrong decisions planted in synthetic conversions at bits 6, 5, 4 and 2 fail), and the fault ``first_lsb_decision_inverted`` (the first conversion after enable stores the LSB array's first decision inverted: code 656 against 668 at tt) aimed at row ``wakeup``.
+   * - R24
+     - The N-side LSB node sat near VCM + 0.49 V through the MSB decisions of every conversion, above VDDA at ss_cold and against an off reset gate, so the sampler's stress was a design choice.
+     - serious
+     - The LSB nodes are reset to a tap of their own at VREF/2 (``half`` in ``vcm_source``, with its own decoupling, clamp and fast-leg switch), so they stay within about −0.11 V and 1.02 V in the convert testbench at tt. The top reset gate, the sampling pass gate and the gate discharges are damped. The sampler testbench also prints the largest drain-to-source voltage of every device over VDDA.
+     - Row ``sampler_stress``, judged again as a fourth attempt (``doc/attempts/sampler_stress_4.md``) and back in ``signoff/pending`` with 1.038 to 1.043, and the stretch row ``sampler_stress_vds``. Row ``half_level`` holds the new level within 10 mV.
+   * - R25
+     - The locked row ``lsb_parasitic`` had no reason for a deck without a supply.
+     - minor
+     - The lock carries the reason now, and the project's stand-in row is gone.
+     - ``signoff run signoff/cdac.toml``, which judges the locked row itself.
+   * - R26
+     - The datasheet's offset came from symmetric nominal runs, and gain error was quoted beyond the fit's resolution.
+     - minor
+     - The datasheet gives the offset from the mismatch draws at tt (the convert draws' endpoint offset and the comparator's own ten draws, σ and 3σ), and the gain error to 0.1%.
+     - ``doc/datasheet.py`` with its tests in ``tests/test_datasheet.py``.
+   * - R27
+     - A conversion from an enabled idle shortly after a run had no case.
+     - minor
+     - The wakeup testbench starts a conversion 312.5 ns after a run of three ends, while VCM is still high from the parked plates, and compares it with the run's last conversion of the same input.
+     - Row ``wakeup_after_run`` (1 LSB) at every corner.
+   * - R28
+     - The comparator's noise estimate left out the drains' reset noise.
+     - minor
+     - The comparator_noise testbench adds √(2kT/C)/G, with C the frozen drain's capacitance from a small AC run and G the integration gain from the transient with both input signs, root sum of squares with the white part. Both parts and the sum are printed.
+     - Row ``comparator_noise``, which holds the sum.
+   * - R29
+     - switch_stress probed only the 16-unit plate's sampling switch.
+     - minor
+     - The convert and stress_modes testbenches probe the sampling switch of every plate on both sides (one shared pair table in ``measure/figures.py``).
+     - Rows ``switch_stress`` and ``mode_stress``, and ``tests/test_figures.py``.
+   * - R30
+     - ``model_k`` compares two results of one simulation, and the agreement row's one differing code lies exactly on a transition.
+     - minor
+     - No change. The datasheet says what both figures are.
+     - The datasheet's notes.
+   * - R31
+     - Power-down was never judged at the low end of the supply, where the drivers' pull-ups leak most into VREF.
+     - minor
+     - Row ``powerdown_supply_ends`` runs the powerdown testbench at 1.08 V and 1.32 V at every corner, and the datasheet gives the worse figure.
+     - Row ``powerdown_supply_ends`` (2 µA).
+   * - R32
+     - The power row includes a conversion from idle with the fast VCM leg on, so it is not the power of continuous conversion.
+     - minor
+     - The row stays. The wakeup testbench prints the supply and reference energy of a conversion in a run, and the datasheet gives that as the power of continuous conversion with the Walden figure of merit from the model's SNDR.
+     - The datasheet's power table.
 
 Changes to the plan
 -------------------

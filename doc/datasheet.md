@@ -2,7 +2,7 @@
 
 liven-bridge is a fully differential charge-redistribution SAR ADC hard macro for IHP SG13G2. It converts a ±1.0 V differential input around a 0.5 V common mode to 10 bits at 1 MS/s, from a 16 MHz clock and a 1.0 V reference. The macro is meant to be woken for short bursts and kept in power-down in between. It needs no clock to power down, and a conversion started 1 µs after enable returns a valid code.
 
-Each side has a split capacitor DAC whose bridge is a single unit cap_cmim capacitor with no terminating unit. The LSB array therefore falls a little short of one MSB step, and the converter makes 11 decisions (5 in the MSB array, 6 in the LSB array). The logic weights the LSB-array result by a constant K, measured on the extracted array with its samplers, and rounds to 10 bits. A unit bridge matches the array's other units, so the converter has none of the periodic DNL error at every 32-code boundary that a fractional bridge leaves.
+Each side has a split capacitor DAC whose bridge is a single unit cap_cmim capacitor with no terminating unit. The LSB array therefore falls a little short of one MSB step, and the converter makes 11 decisions (5 in the MSB array, 6 in the LSB array). The logic weights the LSB-array result by a constant K, measured on the extracted array with its samplers, and rounds to 10 bits. A unit bridge is drawn as the same cell as every other unit, so no fractional bridge's mismatch enters the 32-code boundaries. What is left at each boundary is the LSB array's shortfall of 32p/(64+p) LSB, where p is the LSB node's parasitic in units. With K below 1 the rounding leaves it in the last code below each MSB step, which is about 0.15 LSB wider than the others at p = 0.29.
 
 Features:
 
@@ -17,9 +17,9 @@ Features:
 
 ![Block diagram](block_diagram.png)
 
-The samplers connect VINP and VINN to the MSB bottom plates of their side while the reset switches hold the top and LSB nodes at VCM. After the sampling instant the DAC drivers apply the trial patterns, the comparator compares top P with top N, and sar_logic registers each decision. The LSB array is never sampled. It is held at its middle setting (the 32-unit plate at VREF on the P side, the complement on N) while the input is tracked, so the LSB nodes stay within the rails. The logic's outputs enter the analog blocks through each block's own input buffers.
+The samplers connect VINP and VINN to the MSB bottom plates of their side while the reset switches hold the top nodes at VCM and the LSB nodes at half of VREF. After the sampling instant the DAC drivers apply the trial patterns, the comparator compares top P with top N, and sar_logic registers each decision. The LSB array is never sampled. It is held at its middle setting (the 32-unit plate at VREF on the P side, the complement on N) while the input is tracked, so the LSB nodes stay within the rails. The logic's outputs enter the analog blocks through each block's own input buffers.
 
-The cdac is the only drawn block. Its two sides are interleaved about the array's centre and surrounded by dummies (picture made by layout/picture.py from the GDS of layout/cdac.py):
+The cdac and the comparator are drawn, and every testbench that contains them simulates their extracted netlists (capacitance only). The samplers, the drivers and the VCM source are schematics with junction areas and estimated wire loads. The cdac's two sides are interleaved about the array's centre and surrounded by dummies, and every unit (MSB, LSB, bridge and dummy) is the same cell (picture made by layout/picture.py from the GDS of layout/cdac.py):
 
 ![Drawn cdac](cdac_layout.png)
 
@@ -73,14 +73,15 @@ sampler (one side; the macro has two)
 |---|---|---|
 | vin | in | input pin, through a 3.3 kΩ rppd that sets the tracking time constant near 15 ns |
 | b16, b8, b4, b2, b1 | inout | MSB bottom plates of its side, each through its own bootstrapped switch |
-| top, lsb | inout | top and LSB nodes, reset to vcm through boosted switches |
+| top, lsb | inout | top node reset to vcm and LSB node reset to half, through boosted switches |
 | vcm | in | common mode from vcm_source |
+| half | in | the LSB node's reset level from vcm_source |
 | sample | in | bootstrapped switches on |
-| reset | in | top and LSB nodes held at vcm |
-| pd | in | power-down: reset switches open, leakers take the top and LSB nodes down with vcm |
+| reset | in | top node held at vcm and LSB node at half |
+| pd | in | power-down: reset switches open, leakers take the top and LSB nodes down with vcm and half |
 | vdda, vssa | supply | analog supply |
 
-comparator
+comparator (drawn)
 
 | port | direction | description |
 |---|---|---|
@@ -109,7 +110,8 @@ vcm_source
 |---|---|---|
 | vref | in | reference |
 | vcm | out | 0.6·VREF, decoupled by cap_cmim |
-| pd | in | opens the divider and clamps vcm to VSS |
+| half | out | 0.5·VREF for the LSB nodes, decoupled by cap_cmim |
+| pd | in | opens the divider and clamps vcm and half to VSS |
 | fast | in | vcm_fast, turns on the low-impedance leg |
 | vdda, vssa | supply | analog supply |
 
@@ -119,7 +121,7 @@ sar_logic
 |---|---|---|
 | clk, rst_n, enable, start | in | the macro's logic pins |
 | cmp | in | comparator decision |
-| reset | out | top and LSB nodes held at VCM; falls at the cycle-3 falling edge, the sampling instant |
+| reset | out | top nodes held at VCM and LSB nodes at half of VREF; falls at the cycle-3 falling edge, the sampling instant |
 | sample | out | samplers on and MSB drivers off; falls at the cycle-4 rising edge |
 | park | out | MSB plates at VREF before tracking |
 | cmp_clk | out | comparator clock, the clock gated during cycles 5 to 15 |
@@ -135,7 +137,7 @@ A conversion takes 16 clock cycles and begins at the rising edge at which start 
 | edge | reset | park | sample | what happens |
 |---|---|---|---|---|
 | cycle 0 rising | low from idle, high in a run | high | low | plates parked at VREF; from idle the reset boosts recharge for this half cycle |
-| cycle 0 falling | high | low | high | tracking starts (187.5 ns), top and LSB nodes held at VCM |
+| cycle 0 falling | high | low | high | tracking starts (187.5 ns), top nodes held at VCM and LSB nodes at half of VREF |
 | cycle 3 falling | low | low | high | sampling instant: top and LSB nodes released |
 | cycle 4 rising | low | low | low | samplers open, MSB plates take the starting pattern about 2 ns later |
 | cycle 4 falling | low | low | low | LSB array leaves its middle setting, comparator clock enabled |
@@ -273,7 +275,7 @@ Parts of the project that are still open:
 
 ## What was not verified
 
-- Only the cdac is drawn. Every other block is simulated as a schematic with junction areas and estimated wire loads, so no parasitics beyond the array were extracted.
+- Only the cdac and the comparator are drawn. The samplers, the drivers and the VCM source are simulated as schematics with junction areas and estimated wire loads, and no wiring between the blocks was extracted.
 - ngspice has no periodic noise analysis and its devices are silent in transient. The comparator noise is an estimate from .noise of the frozen integration phase, and noise enters the SNDR only through the model.
 - DNL and SNDR come from the real-number model, not from transistor-level runs. The model is compared with the transistors on the eight-point set only.
 - The logic runs as RTL through d_cosim in the converter testbenches. Its result from the OpenROAD flow is timed on its own and is not simulated with the analog blocks, and no digital power or leakage is simulated.
@@ -281,5 +283,6 @@ Parts of the project that are still open:
 - Mismatch was run on the transistors with five draws of the convert testbench and ten of the comparator offset testbench, both at tt.
 - The rows that are still open are listed above with their reasons, as they stand in the pending list.
 - The model's SNDR uses one mismatch draw with noise on, not the worst of the 100 draws, and its sampler error is a static polynomial sized from the tone near fs/2, so the fs/10 tone gets the same harmonics. The comparator's offset is not a model parameter (it stays 0), and VCM is ideal in the model.
-- No testbench starts a conversion from an enabled idle shortly after a run. In the wakeup testbench at tt, VCM rose from 0.588 V to about 0.70 V when a run ended and the plates were parked, and was still near 0.68 V 330 ns later. That error is common mode and the fast leg is on while such a conversion tracks, but the case has no row.
+- `model_k` compares the model's LSB weight with K from the same kind of AC simulation of the same netlist, so it shows that the model reads its weights consistently, not that the model predicts the transistors. The agreement row's differing codes come from points that lie close to an ideal transition (vd = 0.75 V is code 884.0 exactly), where one code of difference is expected.
+- The sampler's stress row judges gate against drain and gate against source of every transistor of both samplers. The largest drain-to-source voltage is printed beside it (row `sampler_stress_vds`, stretch) and is not bound. It is set by the sampling gate discharge's cascode as it turns on.
 - Input current, conversion energy and power-down input leakage are measured at the three corners only, on the convert, wakeup and powerdown testbenches.

@@ -16,6 +16,18 @@ Each entry gives the symptom, its cause and the fix. Block figures come from the
 
 **Fractional count of wrong decisions.** The comparator testbench (benches/comparator.sp) printed 1.6 wrong decisions. In ngspice's control language, `>` in a `let` expression is taken as output redirection. The testbench uses `gt` and `lt`.
 
+**Wrong decisions on the first drawn comparator.** The first extracted cut made 6 wrong decisions at tt (`signoff sim signoff/adc.toml comparator --corner tt`). The clock coupled 3.9 and 5.0 fF into the two latch nodes, because their lines ran beside the clock line over unequal lengths, and the differential tracks had different neighbours. Shield tracks between the differential pairs, latch lines moved away from the clock with equal reach, and paired stubs drawn to equal length brought the wrong decisions to 0 at every corner.
+
+**Noise testbench blind on the extracted netlist.** The comparator_noise testbench named the input pair's devices to check their share of the noise, and the extracted netlist renames its devices. It now checks the whole block's share.
+
+**Offset testbench read a valid output as missing.** On the drawn comparator the output read −0.6 mV and was taken for the −1 sentinel of a missing crossing, so no draw gave an offset. The threshold is now −0.5 V.
+
+**AC vector not found after .noise.** `.noise` takes the next AC plot name, so the AC run that measures the drain capacitance was named ac2. The AC run now comes before `.noise`.
+
+**Drawing the comparator disarmed its planted fault.** Once the comparator has its layout key, a patch to cells/comparator.spice changes nothing that is simulated (as R17 found for the cdac). The integration capacitors are now left out of the layout script, with `build = "make gds"`. With the extracted wiring (about 10 fF a drain) the model still gave 57.2 dB at ff_hot without them, so the fault is aimed at the comparator_noise row (0.60 mV at tt, 0.87 mV at ff_hot).
+
+**Small systematic offset in the drawn comparator.** The extracted comparator decides as if it had 0.11 mV of offset at tt (0.075 at ss_cold, 0.15 at ff_hot), printed as `systematic_offset_mv` by the noise testbench. Magic gives drain_p 0.10 fF more to the substrate than drain_n (4.646 against 4.545 fF), and the extra follows whichever drain owns the outer fingers of the pair. Mirroring the layout, reordering tracks, more dummies and a two-row pair did not remove it. It is well under the 0.5 mV of the decision testbench and common to every code.
+
 ## Sampler
 
 **Top node pulled far below VCM when tracking starts.** In benches/sampler.sp, with fast plate switches, the plates parked at VREF pulled the top node about 0.8 V below VCM through the array before the small top reset switch could hold it, which put about 2 V across that switch's gate. A 3.3 kΩ rppd in series with the sampler input sets the tracking time constant near 15 ns, and the dip is now about 30 mV.
@@ -40,6 +52,18 @@ Each entry gives the symptom, its cause and the fix. Block figures come from the
 
 **No residue from a two-node measure.** `meas ... v(xadc.topp,xadc.topn)` failed with "no such vector" in the wake_tone testbench. The testbenches take the difference into a vector first.
 
+**The N LSB node at 1.1 V through every MSB decision.** With the LSB nodes reset to VCM, the starting pattern (P LSB array at 000000, N at 111111) left the N node near VCM + 0.49 V, above VDDA at ss_cold and against its off reset gate (sampler_stress 1.063 at ss_cold after three attempts). The LSB nodes are now reset to a tap of their own at VREF/2 and stay within −0.11 V and 1.02 V in the convert testbench at tt.
+
+**Stale reference in the sampler testbench.** After the change the LSB error still read against VCM and showed 96.8 mV at tt. It now reads against the half tap.
+
+**Reset gates discharged from the delayed ground.** Discharging both reset gates from rgnd (1 ns late on both edges) removed the kick as reset rises, but in power-down from idle the top gate stayed boosted while the falling plates dragged the top node down (1.136 at ff_hot), and as reset falls the bottom plate was grounded before the gate had discharged (1.037 at ss_cold). The discharge stays on ron_b, with a device on pd beside it.
+
+**Discharge and pass device fighting.** Holding the discharge from rgnd as well as from ron_b let the pass device and the discharge fight for 1 ns, which drained the LSB boost capacitor and pulled its bottom plate 0.11 V below VSS (1.100 at ss_cold). Dropped.
+
+**A capacitor from ron to each reset gate.** Meant to cancel the kick, it coupled the gate's discharge back into ron in power-down (1.26 at ss_cold). Dropped.
+
+**Wider sampling discharge.** At 6 µm the dip from an input step halved, but the kick from son_b as tracking starts doubled (1.045 at ss_cold). Back to 3 µm.
+
 ## DAC driver and VCM source
 
 **VCM fast-leg ratio moved with the corner.** The switch on-resistance was part of the divider, so the ratio error was several mV at ss_cold in benches/vcm_source.sp. The fast leg is now an exact 80× copy of the weak leg, switches included, so both ratios track.
@@ -55,6 +79,8 @@ Each entry gives the symptom, its cause and the fix. Block figures come from the
 **Level checks skipped in the driver testbench.** ngspice's compose read the list "0.1 -1" as the expression 0.1 − 1, so a marker of −1 for plates that are not judged swallowed its neighbour. The marker is 9.
 
 **16-unit plate settled with τ = 3.9 ns** (benches/dac_driver.sp). The testbench flipped every bit at once, so the 50 Ω of VREF carried about 14 pF of charge. The testbench now flips d10 alone, and the unit PMOS was widened from 0.4 to 0.8 µm.
+
+**Half tap shorted by the idle fast leg.** With the fast leg's half tap tied straight to the weak leg's, the idle fast leg's 490 Ω between the VCM and half taps shorted the weak leg's 39 kΩ, and both nodes sat at 0.56 V (`signoff sim signoff/adc.toml vcm_source --corner tt`). The fast leg now reaches the half node through an NMOS switch on fast_en.
 
 ## Drawn cdac
 

@@ -48,7 +48,7 @@ Units are unit caps of the 16-unit MSB group. The testbench `benches/model.py` w
 |---|---|
 | unit weights, X, Ct, p | AC drive of each plate group on the core (extracted cdac with both samplers), the top and LSB nodes' responses solved for the two-node model |
 | mismatch_sigma | the kit's cap_cmim matching, 1% / √(area in µm²), so 0.1% for a 10 µm × 10 µm unit |
-| comparator_noise | the comparator noise testbench's deck, run again at the corner (an estimate from .noise) |
+| comparator_noise | the comparator noise testbench's deck, run again at the corner (an estimate from .noise of the integration phase with the drains' reset kT/C added, on the extracted comparator) |
 | sampler_square, sampler_cube | both samplers on the array with a −0.5 dBFS tone at 437.5 kHz, the plate difference at 16 sampling instants fitted with a sine and its second and third harmonics, each harmonic turned into the static term of the same size |
 | settling_tau | drivers on the array, the largest first step (16-unit plate down, 8-unit plate up), the top-node error 8 ns and 14 ns after the step extrapolated to the next comparator edge, 31.25 ns after it |
 | temperature | the corner's |
