@@ -7,7 +7,8 @@ vvdda vdda 0 {vdd}
 vvddl vddl 0 {vdd}
 
 * clock, first rising edge at 20 ns
-vclk clk 0 pulse(0 {vdd} 20n 100p 100p 31.15n 62.5n 17)
+vclk clock_source 0 pulse(0 {vdd} 20n 100p 100p 31.15n 62.5n 17)
+rclock clock_source clk 50
 
 * inputs at 0.59 V common mode, changed at each falling clock edge
 * Differential input by cycle (mV): -50, then +-0.5 alternating with +50, -50, +300 and -300 placed so that every small-input decision flips out.
@@ -38,8 +39,10 @@ cwire out 0 10f
 .control
 set num_threads=1
 save v(clk) v(out) v(vdda) v(inp) v(inn) i(vvdda)
-* A 100 ps step let a 0.5 mV decision flip during regeneration at ff_hot, so the step is held at 20 ps.
-tran 20p 1600n 0 20p
+* A 100 ps step let a 0.5 mV decision flip during regeneration at ff_hot, and a 20 ps step stopped on
+* "timestep too small" at the second clock edge on the extracted comparator at ss with bcs passives
+* (a crossing), so the step is held at 10 ps.
+tran 10p 1600n 0 10p
 
 meas tran supply avg v(vdda) from=1n to=10n
 let half = supply/2

@@ -10,7 +10,8 @@ vvdda vdda 0 {vdd}
 vvddl vddl 0 {vdd}
 
 * clocked copy at VCM with 0.5 mV, for the integration time
-vclk clk 0 pulse(0 {vdd} 20n 100p 100p 31.15n 62.5n 3)
+vclk clock_source 0 pulse(0 {vdd} 20n 100p 100p 31.15n 62.5n 3)
+rclock clock_source clk 50
 vinp source_p 0 0.60025
 vinn source_n 0 0.59975
 xr_source_p source_p inp 0 rppd w=10u l=1.7u
@@ -62,7 +63,7 @@ btemperature temperature 0 v=temper
 set num_threads=1
 save v(clk) v(xdut.drain_p) v(xdut.drain_n) v(xdut.latch_p) v(xdut.latch_n) v(vdda) v(inp) v(inn)
 + v(xreversed.drain_p) v(xreversed.drain_n) v(reversed_inp) v(reversed_inn)
-tran 5p 160n 0 20p
+tran 5p 160n 0 10p
 
 * integration time at the third clock edge
 * T runs from the drains' first 10 mV of fall to the moment the latch nodes are 50 mV below the supply,

@@ -4,6 +4,11 @@
 * operating point is solved before the co-simulated logic has set its
 * outputs, and with every logic input of the blocks at half rail it fails.
 
+* The default charge tolerance (10 aC) held the time step down on the extracted blocks' femtofarad
+* nodes, and 0.1 fC moves a 4.7 pF top node by 0.02 uV. The convert testbench's eight codes did not
+* move at tt, and it ran in 365 s instead of 577 s.
+.option chgtol=1e-13
+
 .include $ROOT/cells/cdac.spice
 .include $ROOT/cells/sampler.spice
 .include $ROOT/cells/comparator.spice

@@ -15,9 +15,11 @@ Each block's shortest testbench was run once at the four crossings of the specif
 
 The first crossing run of the vcm_source testbench (`signoff sim crossings/adc.toml vcm_source --corner ff_hot_low`) put VCM at 614.2 mV with the weak leg alone, 14 mV above 0.6 VREF, against 602.6 mV at tt. The divider's foot, a stack of four 0.3 µm NMOS whose gates sit at VDDA, had about 14 kΩ of on-resistance at 1.08 V and 125 °C, below the tap. The foot is now two 0.6 µm devices (the fast leg's copy scaled with it) and a 6 kΩ rppd trim below the tap restores the ratio. The case is kept as the project row `vcm_level` on the vcm_source testbench, at VDDA 1.08 V and 1.32 V at each signed-off corner, with a limit of 10 mV. After the change the vcm_source testbench gives 0.3 to 4.9 mV at the crossings, and `vcm_level` is met at 4.9 mV (ff_hot at 1.08 V).
 
-Every other row of the block testbenches was met at every crossing in the run below, except sampler_stress, which misses there as it does at the signed-off corners (see `signoff/pending`). `vcm_level` also runs its two supply ends at each crossing, so its worst figure there (5.9 mV) is a double crossing. The rows listed are the block testbenches' own rows. The converter testbenches (convert, wakeup, wake_tone, stress_modes, powerdown) were not run at the crossings, because each takes 5 to 9 minutes and the blocks they combine were run there one by one.
+The first crossing run with the drawn comparator stopped on "timestep too small" at the second clock edge of both comparator testbenches at ss_passives_bcs (`signoff sim crossings/adc.toml comparator comparator_noise --corner ss_passives_bcs`), where the schematic comparator had passed. Both testbenches now hold the time step at 10 ps instead of 20 ps and feed the clock through 50 Ω, and the comparator then decides in 3.51 ns with no wrong decision there.
 
-The drawn cdac was not run at the crossings. Its configuration holds the locked row on p, which signoff refuses without a written reason (see `signoff/pending`), so `signoff sim` stops before the testbench runs. The array contains no transistor, so the crossings only pair its capacitor corners with the other temperature, and its figures moved by less than 0.03 unit of p between the three signed-off corners.
+Every other row of the block testbenches was met at every crossing in the run below, except sampler_stress and its stretch companion sampler_stress_vds, which miss there as they do at the signed-off corners (see `signoff/pending`). `vcm_level` and `half_level` also run their two supply ends at each crossing, so their worst figures there are double crossings. The rows listed are the block testbenches' own rows. The converter testbenches (convert, wakeup, wake_tone, stress_modes, powerdown) were not run at the crossings, because each takes 4 to 9 minutes and the blocks they combine were run there one by one.
+
+The drawn cdac was not run at the crossings. The array contains no transistor, so the crossings only pair its capacitor corners with the other temperature, and its figures moved by less than 0.06 unit of p between the three signed-off corners.
 
 ## Block testbenches
 
@@ -25,41 +27,43 @@ Run: `signoff sim crossings/adc.toml sampler comparator comparator_noise dac_dri
 
 | row | result |
 |---|---|
-| sampler_stress | missed on the schematic: 1.10459 (at most 1) at ss_passives_bcs; 4 values from 1.061 to 1.1046, 4 outside |
-| comparator_decision | met on the schematic: 2.3342 ns (at most 10) at ss_passives_bcs; 4 values from 1.1567 to 2.3342 |
-| comparator_errors | met on the schematic: 0 (at most 0) at ss_cold_high; 4 values from 0 to 0 |
+| sampler_stress | missed on the schematic: 1.04886 (at most 1) at ff_hot_low; 4 values from 1.0367 to 1.0489, 4 outside |
+| sampler_stress_vds | missed on the schematic: 1.55741 (at most 1) at ss_passives_bcs; 4 values from 1.2999 to 1.5574, 4 outside |
+| comparator_decision | met: 3.5149 ns (at most 10) at ss_passives_bcs; 4 values from 1.6244 to 3.5149 |
+| comparator_errors | met: 0 (at most 0) at ss_cold_high; 4 values from 0 to 0 |
 | driver_settling | met on the schematic: 2.1048 ns (at most 3.4) at ss_cold_high; 4 values from 1.2597 to 2.1048 |
 | driver_levels | met on the schematic: 0 (at most 0) at ss_cold_high; 4 values from 0 to 0 |
-| k_match | met on the schematic: 0.001272 (at most 0.002) at ss_cold_high; 4 values from 0.00095 to 0.001272 |
-| vcm_weak_leg | met on the schematic: 2.8288 uA (at most 3) at ff_hot_low; 4 values from 2.3066 to 2.8288 |
-| vcm_level | met on the schematic: 5.8799 mV (at most 10) at ff_passives_wcs vdd=1.08; 8 values from 0.2925 to 5.8799 |
-| comparator_noise | met on the schematic: 0.332386 mV (at most 0.5) at ff_hot_low; 4 values from 0.15139 to 0.33239 |
+| k_match | met on the schematic: 0.000974 (at most 0.002) at ss_passives_bcs; 4 values from 7.3e-05 to 0.000974 |
+| vcm_weak_leg | met on the schematic: 2.82807 uA (at most 3) at ff_hot_low; 4 values from 2.3062 to 2.8281 |
+| vcm_level | met on the schematic: 5.9519 mV (at most 10) at ff_passives_wcs vdd=1.08; 8 values from 0.2069 to 5.9519 |
+| half_level | met on the schematic: 8.5107 mV (at most 10) at ff_passives_wcs vdd=1.08; 8 values from 3.2302 to 8.5107 |
+| comparator_noise | met: 0.328739 mV (at most 0.5) at ff_hot_low; 4 values from 0.14468 to 0.32874 |
 
 | testbench | corner | figures |
 |---|---|---|
-| comparator | ff_hot_low | supply=1.08, t_clock=2.005e-08..1.0201e-06, level=2.4361e-05..1.08, t_out=8.3666e-08..1.0212e-06, supply_current=-3.6239e-06, idle_current=-6.259e-08, decision_ns=1.2133, wrong_decisions=0, power_uw=3.9139, energy_pj=0.24462, leakage_ua=0.06259, missing_measures=0 |
-| comparator | ff_passives_wcs | supply=1.32, t_clock=2.005e-08..1.0201e-06, level=2.3135e-05..1.32, t_out=8.3636e-08..1.0211e-06, supply_current=-5.0071e-06, idle_current=-7.2745e-08, decision_ns=1.1567, wrong_decisions=0, power_uw=6.6094, energy_pj=0.41309, leakage_ua=0.072746, missing_measures=0 |
-| comparator | ss_cold_high | supply=1.32, t_clock=2.005e-08..1.0201e-06, level=7.527e-09..1.32, t_out=8.4475e-08..1.022e-06, supply_current=-4.6453e-06, idle_current=-5.8997e-10, decision_ns=2.022, wrong_decisions=0, power_uw=6.1318, energy_pj=0.38324, leakage_ua=0.00058997, missing_measures=0 |
-| comparator | ss_passives_bcs | supply=1.08, t_clock=2.005e-08..1.0201e-06, level=4.6663e-09..1.08, t_out=8.4723e-08..1.0222e-06, supply_current=-3.318e-06, idle_current=-5.5088e-10, decision_ns=2.3342, wrong_decisions=0, power_uw=3.5835, energy_pj=0.22397, leakage_ua=0.00055088, missing_measures=0 |
-| comparator_noise | ff_hot_low | supply=1.08, t_clock=1.4505e-07, t_start=1.452e-07, t_end=1.4551e-07, hold_level=0.8422, integration_ns=0.3113, hold_v=0.8422, pair_current_ua=105.7, floor_mhz=112.2, rppd_noise_ratio=1, pair_share=0.96897, density_v2hz=6.8785e-17, sigma_mv=0.33239 |
-| comparator_noise | ff_passives_wcs | supply=1.32, t_clock=1.4505e-07, t_start=1.4517e-07, t_end=1.4551e-07, hold_level=1.0711, integration_ns=0.3428, hold_v=1.0711, pair_current_ua=120.27, floor_mhz=100, rppd_noise_ratio=1, pair_share=0.96204, density_v2hz=6.6154e-17, sigma_mv=0.31063 |
-| comparator_noise | ss_cold_high | supply=1.32, t_clock=1.4505e-07, t_start=1.452e-07, t_end=1.4596e-07, hold_level=0.9775, integration_ns=0.7602, hold_v=0.9775, pair_current_ua=73.774, floor_mhz=112.2, rppd_noise_ratio=1, pair_share=0.95895, density_v2hz=3.4844e-17, sigma_mv=0.15139 |
-| comparator_noise | ss_passives_bcs | supply=1.08, t_clock=1.4505e-07, t_start=1.4526e-07, t_end=1.46e-07, hold_level=0.75108, integration_ns=0.7383, hold_v=0.75109, pair_current_ua=60.761, floor_mhz=112.2, rppd_noise_ratio=1, pair_share=0.96754, density_v2hz=3.7123e-17, sigma_mv=0.15856 |
+| comparator | ff_hot_low | supply=1.08, t_clock=2.005e-08..1.0201e-06, level=1.8858e-05..1.08, t_out=8.4252e-08..1.0218e-06, supply_current=-4.5154e-06, idle_current=-6.1379e-08, decision_ns=1.7851, wrong_decisions=0, power_uw=4.8766, energy_pj=0.30479, leakage_ua=0.061379, missing_measures=0 |
+| comparator | ff_passives_wcs | supply=1.32, t_clock=2.005e-08..1.0201e-06, level=1.6534e-05..1.32, t_out=8.4114e-08..1.0216e-06, supply_current=-6.1089e-06, idle_current=-7.1432e-08, decision_ns=1.6244, wrong_decisions=0, power_uw=8.0637, energy_pj=0.50398, leakage_ua=0.071432, missing_measures=0 |
+| comparator | ss_cold_high | supply=1.32, t_clock=2.005e-08..1.0201e-06, level=-6.4348e-06..1.32, t_out=8.5418e-08..1.0229e-06, supply_current=-5.6562e-06, idle_current=-1.0478e-09, decision_ns=2.975, wrong_decisions=0, power_uw=7.4662, energy_pj=0.46664, leakage_ua=0.0010478, missing_measures=0 |
+| comparator | ss_passives_bcs | supply=1.08, t_clock=2.005e-08..1.0201e-06, level=-5.4744e-06..1.08, t_out=8.589e-08..1.0234e-06, supply_current=-4.1982e-06, idle_current=-1.0102e-09, decision_ns=3.5149, wrong_decisions=0, power_uw=4.534, energy_pj=0.28338, leakage_ua=0.0010102, missing_measures=0 |
+| comparator_noise | ff_hot_low | supply=1.08, t_clock=1.4505e-07, t_start=1.4528e-07, t_end=1.457e-07, hold_level=0.80663, forward=0.00084825, reversed=-0.001593, forward_input=0.0005, backward_input=-0.0005, integration_ns=0.4231, hold_v=0.80663, pair_current_ua=98.129, floor_mhz=112.2, rppd_noise_ratio=1, block_share=0.97131, density_v2hz=7.1883e-17, integration_gain=2.4413, systematic_offset_mv=0.15254, drain_ff=79.786, white_mv=0.29146, reset_mv=0.15206, sigma_mv=0.32874 |
+| comparator_noise | ff_passives_wcs | supply=1.32, t_clock=1.4505e-07, t_start=1.4522e-07, t_end=1.4568e-07, hold_level=1.034, forward=0.00092229, reversed=-0.0015418, forward_input=0.0005, backward_input=-0.0005, integration_ns=0.4545, hold_v=1.034, pair_current_ua=112.26, floor_mhz=100, rppd_noise_ratio=1, block_share=0.96419, density_v2hz=6.8655e-17, integration_gain=2.4641, systematic_offset_mv=0.12572, drain_ff=94.372, white_mv=0.27482, reset_mv=0.13851, sigma_mv=0.30776 |
+| comparator_noise | ss_cold_high | supply=1.32, t_clock=1.4505e-07, t_start=1.4528e-07, t_end=1.4636e-07, hold_level=0.94959, forward=0.0021441, reversed=-0.002919, forward_input=0.0005, backward_input=-0.0005, integration_ns=1.0803, hold_v=0.94959, pair_current_ua=59.921, floor_mhz=100, rppd_noise_ratio=1, block_share=0.96377, density_v2hz=3.948e-17, integration_gain=5.0631, systematic_offset_mv=0.076531, drain_ff=94.392, white_mv=0.13518, reset_mv=0.051581, sigma_mv=0.14468 |
+| comparator_noise | ss_passives_bcs | supply=1.08, t_clock=1.4505e-07, t_start=1.4541e-07, t_end=1.4648e-07, hold_level=0.72162, forward=0.0021087, reversed=-0.0030272, forward_input=0.0005, backward_input=-0.0005, integration_ns=1.0715, hold_v=0.72162, pair_current_ua=49.234, floor_mhz=112.2, rppd_noise_ratio=1, block_share=0.97154, density_v2hz=4.2338e-17, integration_gain=5.1359, systematic_offset_mv=0.089416, drain_ff=79.778, white_mv=0.14056, reset_mv=0.055312, sigma_mv=0.15105 |
 | dac_driver | ff_hot_low | level=7.6511e-06..0.99998, vdda_level=1.08, t_bit_rise=7.0005e-07, t_plate_rise=7.0119e-07, t_plate_fall=7.0134e-07, p16_settled=0.99998, n16_settled=7.6576e-06, t_sample_fall=6.0005e-07, t_drive=6.026e-07, park_low=0.99993, park_vref=0.99998, hiz_start_p=1.0014, hiz_end_p=0.99904, hiz_start_n=1.0018, hiz_end_n=0.99934, pd_vdda=-5.0703e-07, pd_vref=-4.4286e-07, tau_ns=1.291, tau_rise_ns=1.1369, tau_fall_ns=1.291, settle_error_mv=0.0239, drive_delay_ns=2.5463, park_dip_mv=0.0474, hiz_leak_mv=2.4116, pd_current_ua=0.94989, logic_errors=0, logic_checks=144 |
 | dac_driver | ff_passives_wcs | level=4.1616e-07..0.99999, vdda_level=1.32, t_bit_rise=7.0005e-07, t_plate_rise=7.0131e-07, t_plate_fall=7.0108e-07, p16_settled=0.99999, n16_settled=4.2146e-07, t_sample_fall=6.0005e-07, t_drive=6.0203e-07, park_low=0.99994, park_vref=0.99999, hiz_start_p=1.0018, hiz_end_p=0.99983, hiz_start_n=1.0022, hiz_end_n=1.0002, pd_vdda=-6.1536e-07, pd_vref=-2.3189e-08, tau_ns=1.2597, tau_rise_ns=1.2597, tau_fall_ns=1.0258, settle_error_mv=0.0134, drive_delay_ns=1.9763, park_dip_mv=0.0486, hiz_leak_mv=1.9708, pd_current_ua=0.63855, logic_errors=0, logic_checks=144 |
 | dac_driver | ss_cold_high | level=2.175e-09..1, vdda_level=1.32, t_bit_rise=7.0005e-07, t_plate_rise=7.0215e-07, t_plate_fall=7.013e-07, p16_settled=1, n16_settled=2.4832e-09, t_sample_fall=6.0005e-07, t_drive=6.0171e-07, park_low=0.99996, park_vref=1, hiz_start_p=1.0033, hiz_end_p=1.0033, hiz_start_n=1.0038, hiz_end_n=1.0038, pd_vdda=-1.3385e-09, pd_vref=-9.0985e-12, tau_ns=2.1048, tau_rise_ns=2.1048, tau_fall_ns=1.2468, settle_error_mv=2.4832e-06, drive_delay_ns=1.6578, park_dip_mv=0.0354, hiz_leak_mv=0, pd_current_ua=0.0013476, logic_errors=0, logic_checks=144 |
 | dac_driver | ss_passives_bcs | level=9.5123e-10..1, vdda_level=1.08, t_bit_rise=7.0005e-07, t_plate_rise=7.0197e-07, t_plate_fall=7.02e-07, p16_settled=1, n16_settled=1.4226e-09, t_sample_fall=6.0005e-07, t_drive=6.0273e-07, park_low=0.99994, park_vref=1, hiz_start_p=1.0035, hiz_end_p=1.0035, hiz_start_n=1.0039, hiz_end_n=1.0039, pd_vdda=-4.1462e-10, pd_vref=1.6394e-13, tau_ns=1.9473, tau_rise_ns=1.9249, tau_fall_ns=1.9473, settle_error_mv=1.4226e-06, drive_delay_ns=2.6824, park_dip_mv=0.0573, hiz_leak_mv=0, pd_current_ua=0.00041445, logic_errors=0, logic_checks=144 |
-| k | ff_hot_low | k_p=1.0117, k_n=1.0116, k_logic=1.0107, k_error=0.000979 |
-| k | ff_passives_wcs | k_p=1.0096, k_n=1.0095, k_logic=1.0107, k_error=0.001246 |
-| k | ss_cold_high | k_p=1.0096, k_n=1.0095, k_logic=1.0107, k_error=0.001272 |
-| k | ss_passives_bcs | k_p=1.0117, k_n=1.0116, k_logic=1.0107, k_error=0.00095 |
-| sampler | ff_hot_low | top_p_wake=-6.3302e-05, top_n_wake=-6.3045e-05, lsb_p_wake=-0.00036541, lsb_n_wake=-0.00036552, plate_wake=0.0014463, boost_top_wake=0.9998, boost_lsb_wake=0.9199, top_p_run=-2.6323e-06, top_n_run=-3.1501e-06, lsb_p_run=-1.8998e-05, lsb_n_run=-1.8941e-05, plate_run=0.00050053, boost_top_run=0.99872, boost_lsb_run=0.91918, top_p_idle=-6.0188e-05, top_n_idle=-5.9917e-05, lsb_p_idle=-0.00034752, lsb_n_idle=-0.00034762, plate_idle=0.0013957, boost_top_idle=0.99972, boost_lsb_idle=0.91981, top_p_enable=-5.8257e-05, top_n_enable=-5.798e-05, lsb_p_enable=-0.00033627, lsb_n_enable=-0.00033637, plate_enable=0.0013631, boost_top_enable=0.99963, boost_lsb_enable=0.91978, boost_top_idle_end=0.97702, boost_lsb_idle_end=0.89284 and 18 more |
-| sampler | ff_passives_wcs | top_p_wake=-0.00015105, top_n_wake=-0.00014739, lsb_p_wake=-0.00076744, lsb_n_wake=-0.00076763, plate_wake=0.0043665, boost_top_wake=1.2396, boost_lsb_wake=1.147, top_p_run=-3.3756e-07, top_n_run=-4.7555e-06, lsb_p_run=-1.5121e-05, lsb_n_run=-1.5074e-05, plate_run=0.00046292, boost_top_run=1.2385, boost_lsb_run=1.1468, top_p_idle=-0.00015088, top_n_idle=-0.00014722, lsb_p_idle=-0.00076664, lsb_n_idle=-0.00076683, plate_idle=0.0043629, boost_top_idle=1.2396, boost_lsb_idle=1.1469, top_p_enable=-0.0001353, top_n_enable=-0.00013156, lsb_p_enable=-0.00068646, lsb_n_enable=-0.00068663, plate_enable=0.0039446, boost_top_enable=1.2393, boost_lsb_enable=1.1468, boost_top_idle_end=1.2173, boost_lsb_idle_end=1.124 and 18 more |
-| sampler | ss_cold_high | top_p_wake=-0.00011715, top_n_wake=-0.00011463, lsb_p_wake=-0.00064906, lsb_n_wake=-0.00064917, plate_wake=0.0037746, boost_top_wake=1.2506, boost_lsb_wake=1.1558, top_p_run=-1.6832e-06, top_n_run=-4.3072e-06, lsb_p_run=-2.0725e-05, lsb_n_run=-2.0705e-05, plate_run=0.00013747, boost_top_run=1.2505, boost_lsb_run=1.1565, top_p_idle=-0.00010937, top_n_idle=-0.00010685, lsb_p_idle=-0.00060562, lsb_n_idle=-0.00060573, plate_idle=0.0035229, boost_top_idle=1.2504, boost_lsb_idle=1.1557, top_p_enable=-0.00010729, top_n_enable=-0.00010476, lsb_p_enable=-0.00059394, lsb_n_enable=-0.00059404, plate_enable=0.0034553, boost_top_enable=1.2504, boost_lsb_enable=1.1556, boost_top_idle_end=1.2501, boost_lsb_idle_end=1.1554 and 18 more |
-| sampler | ss_passives_bcs | top_p_wake=-5.9406e-05, top_n_wake=-5.9548e-05, lsb_p_wake=-0.00041521, lsb_n_wake=-0.00041531, plate_wake=0.00094197, boost_top_wake=1.0112, boost_lsb_wake=0.93, top_p_run=-2.4104e-06, top_n_run=-2.5233e-06, lsb_p_run=-2.0626e-05, lsb_n_run=-2.0588e-05, plate_run=3.738e-05, boost_top_run=1.0111, boost_lsb_run=0.93036, top_p_idle=-5.463e-05, top_n_idle=-5.4753e-05, lsb_p_idle=-0.00038148, lsb_n_idle=-0.00038157, plate_idle=0.00086549, boost_top_idle=1.0111, boost_lsb_idle=0.92988, top_p_enable=-5.4243e-05, top_n_enable=-5.4363e-05, lsb_p_enable=-0.00037893, lsb_n_enable=-0.00037901, plate_enable=0.0008593, boost_top_enable=1.011, boost_lsb_enable=0.92988, boost_top_idle_end=1.0106, boost_lsb_idle_end=0.92908 and 18 more |
-| vcm_source | ff_hot_low | pd_vdda=-6.3273e-08, pd_vref=-1.3449e-07, vcm_600n=0.60165, vcm_final=0.6049, weak_ref=-2.8288e-06, vcm_error_500ns_mv=-3.25, vcm_mv=604.9, weak_current_ua=2.8288, pd_current_ua=0.19777, level_error_mv=4.8971 |
-| vcm_source | ff_passives_wcs | pd_vdda=-7.4601e-08, pd_vref=-6.596e-09, vcm_600n=0.60261, vcm_final=0.59633, weak_ref=-2.3066e-06, vcm_error_500ns_mv=6.2776, vcm_mv=596.33, weak_current_ua=2.3066, pd_current_ua=0.081197, level_error_mv=3.6667 |
-| vcm_source | ss_cold_high | pd_vdda=-5.2725e-11, pd_vref=-2.389e-12, vcm_600n=0.59971, vcm_final=0.59986, weak_ref=-2.3283e-06, vcm_error_500ns_mv=-0.1569, vcm_mv=599.86, weak_current_ua=2.3283, pd_current_ua=5.5114e-05, level_error_mv=0.2925 |
-| vcm_source | ss_passives_bcs | pd_vdda=-2.0473e-11, pd_vref=3.8923e-14, vcm_600n=0.59851, vcm_final=0.59975, weak_ref=-2.8247e-06, vcm_error_500ns_mv=-1.2435, vcm_mv=599.75, weak_current_ua=2.8247, pd_current_ua=2.0434e-05, level_error_mv=1.4945 |
+| k | ff_hot_low | k_p=0.99416, k_n=0.99415, k_logic=0.99512, k_error=0.000967 |
+| k | ff_passives_wcs | k_p=0.99522, k_n=0.99521, k_logic=0.99512, k_error=0.0001 |
+| k | ss_cold_high | k_p=0.99519, k_n=0.99518, k_logic=0.99512, k_error=7.3e-05 |
+| k | ss_passives_bcs | k_p=0.99416, k_n=0.99414, k_logic=0.99512, k_error=0.000974 |
+| sampler | ff_hot_low | top_p_wake=-6.5214e-05, top_n_wake=-6.4798e-05, lsb_p_wake=-0.00046923, lsb_n_wake=-0.00046932, plate_wake=0.0013614, boost_top_wake=0.93086, boost_lsb_wake=0.92353, top_p_run=-3.7691e-05, top_n_run=-3.8331e-05, lsb_p_run=0.00016393, lsb_n_run=0.00016392, plate_run=0.00095996, boost_top_run=0.93041, boost_lsb_run=0.9219, top_p_idle=-6.0619e-05, top_n_idle=-6.0181e-05, lsb_p_idle=-0.00043606, lsb_n_idle=-0.00043614, plate_idle=0.0012945, boost_top_idle=0.93077, boost_lsb_idle=0.92341, top_p_enable=-6.2817e-05, top_n_enable=-6.239e-05, lsb_p_enable=-0.00045194, lsb_n_enable=-0.00045203, plate_enable=0.0013262, boost_top_enable=0.9308, boost_lsb_enable=0.92347, boost_top_idle_end=0.9032, boost_lsb_idle_end=0.8883 and 20 more |
+| sampler | ff_passives_wcs | top_p_wake=-0.00014159, top_n_wake=-0.00013736, lsb_p_wake=-0.00078114, lsb_n_wake=-0.00078129, plate_wake=0.0038391, boost_top_wake=1.1611, boost_lsb_wake=1.1504, top_p_run=-1.8262e-05, top_n_run=-2.3339e-05, lsb_p_run=8.2009e-05, lsb_n_run=8.2029e-05, plate_run=0.00087546, boost_top_run=1.161, boost_lsb_run=1.1493, top_p_idle=-0.00014057, top_n_idle=-0.00013633, lsb_p_idle=-0.00077505, lsb_n_idle=-0.00077521, plate_idle=0.0038151, boost_top_idle=1.1611, boost_lsb_idle=1.1504, top_p_enable=-0.00013569, top_n_enable=-0.00013143, lsb_p_enable=-0.00074768, lsb_n_enable=-0.00074783, plate_enable=0.003693, boost_top_enable=1.161, boost_lsb_enable=1.1503, boost_top_idle_end=1.1357, boost_lsb_idle_end=1.1193 and 20 more |
+| sampler | ss_cold_high | top_p_wake=-0.00011867, top_n_wake=-0.00011555, lsb_p_wake=-0.00062338, lsb_n_wake=-0.00062347, plate_wake=0.0033408, boost_top_wake=1.1716, boost_lsb_wake=1.1612, top_p_run=-1.8255e-05, top_n_run=-2.1485e-05, lsb_p_run=7.0678e-05, lsb_n_run=7.0697e-05, plate_run=0.00057395, boost_top_run=1.1724, boost_lsb_run=1.1612, top_p_idle=-0.00011008, top_n_idle=-0.00010695, lsb_p_idle=-0.0005773, lsb_n_idle=-0.00057739, plate_idle=0.0030975, boost_top_idle=1.1714, boost_lsb_idle=1.161, top_p_enable=-0.00011537, top_n_enable=-0.00011224, lsb_p_enable=-0.00060569, lsb_n_enable=-0.00060578, plate_enable=0.0032473, boost_top_enable=1.1715, boost_lsb_enable=1.1611, boost_top_idle_end=1.1709, boost_lsb_idle_end=1.1605 and 20 more |
+| sampler | ss_passives_bcs | top_p_wake=-6.7312e-05, top_n_wake=-6.7404e-05, lsb_p_wake=-0.00053017, lsb_n_wake=-0.00053024, plate_wake=0.00085554, boost_top_wake=0.94225, boost_lsb_wake=0.93571, top_p_run=-4.8104e-05, top_n_run=-4.8264e-05, lsb_p_run=0.00020307, lsb_n_run=0.0002031, plate_run=0.00057082, boost_top_run=0.943, boost_lsb_run=0.93542, top_p_idle=-5.9907e-05, top_n_idle=-5.9972e-05, lsb_p_idle=-0.0004741, lsb_n_idle=-0.00047416, plate_idle=0.00076044, boost_top_idle=0.94211, boost_lsb_idle=0.93556, top_p_enable=-6.478e-05, top_n_enable=-6.4862e-05, lsb_p_enable=-0.00051058, lsb_n_enable=-0.00051065, plate_enable=0.00082302, boost_top_enable=0.9422, boost_lsb_enable=0.93566, boost_top_idle_end=0.94122, boost_lsb_idle_end=0.93464 and 20 more |
+| vcm_source | ff_hot_low | pd_vdda=-6.3306e-08, pd_vref=-1.345e-07, vcm_600n=0.60217, vcm_final=0.605, half_600n=0.50727, half_final=0.50797, weak_ref=-2.8281e-06, vcm_error_500ns_mv=-2.8362, vcm_mv=605, weak_current_ua=2.8281, pd_current_ua=0.19781, level_error_mv=5.0013, half_mv=507.97, half_error_500ns_mv=-0.6994, half_level_error_mv=7.9699 |
+| vcm_source | ff_passives_wcs | pd_vdda=-7.4729e-08, pd_vref=-6.596e-09, vcm_600n=0.60299, vcm_final=0.5964, half_600n=0.50751, half_final=0.50026, weak_ref=-2.3062e-06, vcm_error_500ns_mv=6.5857, vcm_mv=596.4, weak_current_ua=2.3062, pd_current_ua=0.081325, level_error_mv=3.5955, half_mv=500.26, half_error_500ns_mv=7.2521, half_level_error_mv=7.5089 |
+| vcm_source | ss_cold_high | pd_vdda=-5.6265e-11, pd_vref=-2.389e-12, vcm_600n=0.60021, vcm_final=0.6, half_600n=0.50496, half_final=0.50308, weak_ref=-2.3275e-06, vcm_error_500ns_mv=0.2036, vcm_mv=600, weak_current_ua=2.3275, pd_current_ua=5.8654e-05, level_error_mv=0.2069, half_mv=503.08, half_error_500ns_mv=1.8819, half_level_error_mv=4.9643 |
+| vcm_source | ss_passives_bcs | pd_vdda=-2.1333e-11, pd_vref=3.8926e-14, vcm_600n=0.59913, vcm_final=0.59992, half_600n=0.5046, half_final=0.50365, weak_ref=-2.8235e-06, vcm_error_500ns_mv=-0.783, vcm_mv=599.92, weak_current_ua=2.8235, pd_current_ua=2.1295e-05, level_error_mv=0.8657, half_mv=503.65, half_error_500ns_mv=0.9576, half_level_error_mv=4.6031 |
 
 Made by `make crossings`.
