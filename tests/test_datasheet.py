@@ -267,6 +267,19 @@ about = "decision"
 """
 
 
+def drawn_run(build, cell, row, value, unit):
+    """The build folder of a drawn block's own configuration, its one row met."""
+    folder = build / "signoff" / cell
+    (folder / "spec" / cell / "tt").mkdir(parents=True)
+    (folder / "spec" / cell / "tt" / "cells.spice").write_text(
+        f"* The cells of bench {cell}\n* {cell}, extracted by Magic\n.subckt {cell} a b\n.ends\n")
+    (folder / "spec" / "values.csv").write_text(f"row,where,value,unit,netlist\n{row},tt,{value},{unit},layout\n")
+    (folder / "spec" / "table.md").write_text("| Row |\n")
+    (folder / "report.json").write_text(json.dumps({"verdict": "PASS", "checks": {"spec": {
+        "items": [{"name": row, "status": "pass", "text": f"{value} {unit}"}],
+        "figures": {f"spec.{row}": {"value": value}}, "notes": []}}}))
+
+
 def make_run(tmp_path, convert_figure=0.906):
     project = tmp_path / "project"
     (project / "signoff").mkdir(parents=True)
@@ -300,26 +313,9 @@ def make_run(tmp_path, convert_figure=0.906):
         "figures": {"spec.convert": {"value": convert_figure}, "spec.noise": {"value": 0.62}},
         "notes": ["stretch row sndr_58, not measured: there is no [[bench]] named model yet"]}}}))
 
-    cdac = build / "signoff" / "cdac"
-    (cdac / "spec" / "cdac" / "tt").mkdir(parents=True)
-    (cdac / "spec" / "cdac" / "tt" / "cells.spice").write_text(
-        "* The cells of bench cdac\n* cdac, extracted by Magic\n.subckt cdac a b\n.ends\n")
-    (cdac / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nlsb_parasitic,tt,0.15,unit,layout\n")
-    (cdac / "spec" / "table.md").write_text("| Row |\n")
-    (cdac / "report.json").write_text(json.dumps({"verdict": "PASS", "checks": {"spec": {
-        "items": [{"name": "lsb_parasitic", "status": "pass", "text": "0.15 unit"}],
-        "figures": {"spec.lsb_parasitic": {"value": 0.15}}, "notes": []}}}))
-
+    drawn_run(build, "cdac", "lsb_parasitic", 0.15, "unit")
     (project / "signoff" / "comparator.toml").write_text(COMPARATOR_CONFIG)
-    comparator = build / "signoff" / "comparator"
-    (comparator / "spec" / "comparator" / "tt").mkdir(parents=True)
-    (comparator / "spec" / "comparator" / "tt" / "cells.spice").write_text(
-        "* The cells of bench comparator\n* comparator, extracted by Magic\n.subckt comparator a b\n.ends\n")
-    (comparator / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ndecision,tt,2.1,ns,layout\n")
-    (comparator / "spec" / "table.md").write_text("| Row |\n")
-    (comparator / "report.json").write_text(json.dumps({"verdict": "PASS", "checks": {"spec": {
-        "items": [{"name": "decision", "status": "pass", "text": "2.1 ns"}],
-        "figures": {"spec.decision": {"value": 2.1}}, "notes": []}}}))
+    drawn_run(build, "comparator", "decision", 2.1, "ns")
     return project, build
 
 
