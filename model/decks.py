@@ -91,6 +91,9 @@ def sampler_times():
     return [t + 218.75e-9 + SAMPLER_DELAY for t in begin]
 
 
+# The supply ramps from zero and the transient starts with uic, because the
+# samplers' operating point failed at ff_hot with the boosts and their
+# power-down holds in place.
 def sampler_deck(header, netlist, amplitude):
     frequency = SAMPLER_CYCLES / (SAMPLER_POINTS * SAMPLER_PERIOD)
     reset = "vreset reset 0 pulse(0 {vdd} %.4gn 100p 100p %.4gn %.4gn)\n" % (SAMPLER_FIRST * 1e9 - 100, 318.75 - 0.1, SAMPLER_PERIOD * 1e9)
@@ -103,7 +106,7 @@ def sampler_deck(header, netlist, amplitude):
     return (
         "model sampler: plate difference at the sampling instant on a tone near fs/2\n"
         + includes(header, netlist)
-        + "vsupply vdda 0 {vdd}\nvcommon vcm 0 0.6\nvpower pd 0 0\n"
+        + "vsupply vdda 0 pwl(0 0 20n {vdd})\nvcommon vcm 0 0.6\nvpower pd 0 0\n"
         + f"vtone_p tone_p 0 sin(0.5 {amplitude / 2:.6f} {frequency:.6e})\n"
         + f"vtone_n tone_n 0 sin(0.5 {-amplitude / 2:.6f} {frequency:.6e})\n"
         + "rpin_p tone_p vinp 50\nrpin_n tone_n vinn 50\n"
@@ -111,7 +114,7 @@ def sampler_deck(header, netlist, amplitude):
         + sample
         + CORE
         + ".control\nset num_threads=1\nsave v(p16) v(n16)\n"
-        + f"tran 1n {stop:.1f}n 0 2n\n"
+        + f"tran 1n {stop:.1f}n 0 2n uic\n"
         + "let sampled = v(p16) - v(n16)\n"
         + reads
         + ".endc\n.end\n"

@@ -124,6 +124,8 @@ Each entry gives the symptom, its cause and the fix. Block figures come from the
 
 **Settling error below reltol at ss_cold.** 31.25 ns after the step the error read −4e-6 of a step, below what reltol 1e-4 resolves. The settling deck samples every 0.5 ns up to 14 ns and extrapolates the last resolved part of the tail.
 
+**Sampler deck's operating point failed at ff_hot.** With the damped sampler (pd devices beside each gate discharge and the half-VREF LSB reset), the model testbench's sampler deck stopped at ff_hot with "Transient op failed, timestep too small" on vinn (`signoff sim signoff/adc.toml model --corner ff_hot`), so no model row was measured there. The deck now ramps the supply from zero and starts with uic, as the converter testbenches do.
+
 **Weights deck on a transient operating point.** Every AC run of the weights deck fell back to a transient operating point because the samplers' boost nodes have no DC path, and the deck took 56 s at tt. A 1 TΩ shunt on every node (`option rshunt`) took it to 33 s with the same responses to six digits (one-off run of the deck at tt outside signoff).
 
 ## Logic and flow
