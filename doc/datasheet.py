@@ -603,8 +603,11 @@ def generated_block(run, rows, pending, tables, offset, merit):
 
     lines += ["## Wake-up", "",
               "The wakeup testbench enables the macro from power-down and starts conversions 1 µs and "
-              "300 ns after enable. VCM is pulled up by the fast leg for the first 500 ns, and the top "
-              "nodes follow it through the reset switches.", "",
+              "300 ns after enable, and one more from an enabled idle 312.5 ns after a run ends. VCM is "
+              "pulled up by the fast leg for the first 500 ns, and the top nodes follow it through the "
+              "reset switches. A wake-up conversion counts only when it has converged (the residue after "
+              "its last decision within one LSB-array step) and its code lies within 1 of the settled "
+              "conversion's, and is then resolved to a tenth of an LSB from the top-node residue.", "",
               "![Wake-up at tt](wakeup.png)", ""]
 
     lines += ["## Input load", "",
@@ -629,6 +632,11 @@ def generated_block(run, rows, pending, tables, offset, merit):
               "first of those starts from an enabled idle with the fast VCM leg on. The power of continuous "
               "conversion is the energy of a conversion in a run at 1 MS/s, from the wakeup testbench.", "",
               "![Power at each corner](power.png)", ""] + power + [""] + merit + [""]
+    standby = [row for row in rows if row["name"] == "powerdown_supply_ends" and row["value"] is not None]
+    if standby:
+        lines += [f"In power-down the macro draws at most {number(standby[0]['value'])} µA over the supply range "
+                  f"({standby[0]['where']}, row `powerdown_supply_ends`), more than at 1.32 V because the "
+                  "drivers' pull-up gates then sit only 80 mV above VREF.", ""]
 
     lines += ["## Linearity and spectrum", "",
               "Both plots come from the real-number model at the corner where its row is worst. DNL is "
@@ -637,9 +645,9 @@ def generated_block(run, rows, pending, tables, offset, merit):
 
     lines += ["## Figures", "",
               "Each row is given at the corner where it is worst. The source says what was simulated. "
-              "Testbenches that contain the cdac simulate its extracted netlist with the other blocks as "
-              "schematics, and the rows of the cdac's own configuration simulate the extracted array alone. "
-              "A stretch row gates nothing.", ""]
+              "Testbenches that contain the cdac or the comparator simulate their extracted netlists with "
+              "the other blocks as schematics, and the rows of each drawn block's own configuration "
+              "simulate that block alone, extracted. A stretch row gates nothing.", ""]
     lines += figure_table(rows) + [""]
 
     open_rows = [row for row in rows if row["reason"]]

@@ -185,16 +185,16 @@ Figures for R22 to R32 come from the CI run named in the README, whose converter
      - The drawn LSB units and the bridge were 1.3% larger than the MSB units (153.8 fF against 151.8 fF at tt), because the LSB node's TopMetal1 strip covered each LSB unit's whole bottom plate. K read 1.0105 and every 32-code boundary carried about −0.33 LSB of DNL that the rounding could not remove.
      - serious
      - Every unit (MSB, LSB, bridge and dummy) is one cell: the same bottom plate and tab, a 1.9 µm TopMetal1 pad with one Vmim inside the MIM at the edge facing its TopMetal2 line, and the same routes out. The LSB node now runs on TopMetal2 lines like the top nodes, which raised p from 0.15 to about 0.29 unit. K is 0.9947 at tt, so the correction rounds down at every odd L and the boundary step is the shortfall 32p/(64+p), about +0.16 LSB. The worst DNL of the 100 draws did not fall (0.494 before, 0.513 after at ff_hot), because the boundary step changed sign and now adds to the worst draw's largest random step.
-     - Row ``unit_match`` in ``signoff/cdac.toml`` (LSB unit and bridge within 0.1% of the MSB unit), ``k_match``, ``dnl`` and ``agreement``.
+     - Row ``unit_match`` in ``signoff/cdac.toml`` (LSB unit and bridge within 0.1% of the MSB unit, worst 0.039% at ff_hot in the CI run), ``k_match`` (0.00097), ``dnl`` (100 of 100 draws at every corner) and ``agreement`` (0 LSB).
    * - R23
      - The wake-up rows passed a first conversion up to 20 codes wrong, because the fine code cancels a wrong decision with its own residue.
      - serious
      - ``measure/residue.py`` takes the residue after the last decision from the fine code and the final plates. A wake-up conversion whose residue lies more than one LSB-array step (K/2 LSB) from zero, or whose code lies more than 1 from the settled code, is judged by its code against the settled input, never by the fine code. A settled conversion that did not converge fails the testbench.
-     - ``tests/test_residue.py`` (wrong decisions planted in synthetic conversions at bits 6, 5, 4 and 2 fail), and the fault ``first_lsb_decision_inverted`` (the first conversion after enable stores the LSB array's first decision inverted: code 656 against 668 at tt) aimed at row ``wakeup``.
+     - ``tests/test_residue.py`` (wrong decisions planted in synthetic conversions at bits 6, 5, 4 and 2 fail), and the fault ``first_lsb_decision_inverted`` (the first conversion after enable stores the LSB array's first decision inverted: code 656 against 668 at tt) aimed at row ``wakeup``, caught in the CI run at 12.5 LSB.
    * - R24
      - The N-side LSB node sat near VCM + 0.49 V through the MSB decisions of every conversion, above VDDA at ss_cold and against an off reset gate, so the sampler's stress was a design choice.
      - serious
-     - The LSB nodes are reset to a tap of their own at VREF/2 (``half`` in ``vcm_source``, with its own decoupling, clamp and fast-leg switch), so they stay within about −0.11 V and 1.02 V in the convert testbench at tt. The top reset gate, the sampling pass gate and the gate discharges are damped. The sampler testbench also prints the largest drain-to-source voltage of every device over VDDA.
+     - The LSB nodes are reset to a tap of their own at VREF/2 (``half`` in ``vcm_source``, with its own decoupling, clamp and fast-leg switch), so they stay within −0.10 V and 1.02 V in the convert testbench at the three corners. The top reset gate, the sampling pass gate and the gate discharges are damped. The sampler testbench also prints the largest drain-to-source voltage of every device over VDDA.
      - Row ``sampler_stress``, judged again as a fourth attempt (``doc/attempts/sampler_stress_4.md``) and back in ``signoff/pending`` with 1.038 to 1.043, and the stretch row ``sampler_stress_vds``. Row ``half_level`` holds the new level within 10 mV.
    * - R25
      - The locked row ``lsb_parasitic`` had no reason for a deck without a supply.
@@ -210,17 +210,17 @@ Figures for R22 to R32 come from the CI run named in the README, whose converter
      - A conversion from an enabled idle shortly after a run had no case.
      - minor
      - The wakeup testbench starts a conversion 312.5 ns after a run of three ends, while VCM is still high from the parked plates, and compares it with the run's last conversion of the same input.
-     - Row ``wakeup_after_run`` (1 LSB) at every corner.
+     - Row ``wakeup_after_run`` (1 LSB) at every corner, 0.003 LSB at ss_cold in the CI run.
    * - R28
      - The comparator's noise estimate left out the drains' reset noise.
      - minor
      - The comparator_noise testbench adds √(2kT/C)/G, with C the frozen drain's capacitance from a small AC run and G the integration gain from the transient with both input signs, root sum of squares with the white part. Both parts and the sum are printed.
-     - Row ``comparator_noise``, which holds the sum.
+     - Row ``comparator_noise``, which holds the sum: 0.330 mV at ff_hot in the CI run (0.294 white, 0.151 reset).
    * - R29
      - switch_stress probed only the 16-unit plate's sampling switch.
      - minor
      - The convert and stress_modes testbenches probe the sampling switch of every plate on both sides (one shared pair table in ``measure/figures.py``).
-     - Rows ``switch_stress`` and ``mode_stress``, and ``tests/test_figures.py``.
+     - Rows ``switch_stress`` and ``mode_stress`` (0.935 and 0.936 at ff_hot in the CI run), and ``tests/test_figures.py``.
    * - R30
      - ``model_k`` compares two results of one simulation, and the agreement row's one differing code lies exactly on a transition.
      - minor
@@ -230,12 +230,12 @@ Figures for R22 to R32 come from the CI run named in the README, whose converter
      - Power-down was never judged at the low end of the supply, where the drivers' pull-ups leak most into VREF.
      - minor
      - Row ``powerdown_supply_ends`` runs the powerdown testbench at 1.08 V and 1.32 V at every corner, and the datasheet gives the worse figure.
-     - Row ``powerdown_supply_ends`` (2 µA).
+     - Row ``powerdown_supply_ends`` (2 µA), 1.479 µA at ff_hot and 1.08 V in the CI run.
    * - R32
      - The power row includes a conversion from idle with the fast VCM leg on, so it is not the power of continuous conversion.
      - minor
      - The row stays. The wakeup testbench prints the supply and reference energy of a conversion in a run, and the datasheet gives that as the power of continuous conversion with the Walden figure of merit from the model's SNDR.
-     - The datasheet's power table.
+     - The datasheet's power table: 33.4 pJ a conversion in a run at tt, 39 fJ per conversion step.
 
 Changes to the plan
 -------------------

@@ -4,7 +4,7 @@ liven-bridge is a fully differential charge-redistribution SAR ADC hard macro fo
 
 ```
  VINP ─▶ sampler P ─▶ MSB plates P ──┐                ┌── dac_driver ◀── dac[10:0], sample, park, pd
-                    top P, LSB P ◀── vcm ── cdac (P, N) │
+                    top P, LSB P ◀── vcm, half ── cdac  │
  VINN ─▶ sampler N ─▶ MSB plates N ──┘                └── (N side inverted)
  vcm_source ◀── pd, vcm_fast            top P, top N ─▶ comparator ─▶ cmp ─▶ sar_logic ─▶ code[9:0], raw[10:0], valid
                                                           ▲ cmp_clk              ▲ clk, rst_n, enable, start
@@ -12,50 +12,59 @@ liven-bridge is a fully differential charge-redistribution SAR ADC hard macro fo
 
 ## Results
 
-All figures below come from one CI run: `.ci/run` on a fresh clone of commit 5ef2a62 with a copy of the shared documents beside it. Its last lines were `SIGNOFF OPEN cdac` and `SIGNOFF OPEN adc` (not signed off), and it exited 0, because everything that fails is in `signoff/pending`. It took 38.7 minutes of wall time and 233 CPU-minutes on 8 cores. The converter figures are transistor-level simulations with the logic in the loop through d_cosim. The cdac is drawn by `layout/cdac.py`, and every testbench that contains it simulates its extracted netlist (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. DNL and SNDR come from the real-number model, whose parameters are simulated on transistors at the same corner. The worst corner is named where a row runs at all three corners (tt 1.2 V 27 °C, ss_cold 1.08 V −40 °C, ff_hot 1.32 V 125 °C). The datasheet (`doc/datasheet.md`) has every row of the run, made by `make datasheet` from its build folder.
+All figures below come from one CI run: `.ci/run` on a fresh clone of commit ea46a92 with a copy of the shared documents beside it. It exited 0, and its last lines were `SIGNOFF PASS cdac`, `SIGNOFF PASS comparator` and `SIGNOFF OPEN adc` (not signed off), because the one row of the converter that fails, the sampler's stress, is in `signoff/pending`. It took 33.3 minutes of wall time and about 152 CPU-minutes on 8 cores. The converter figures are transistor-level simulations with the logic in the loop through d_cosim. The cdac (`layout/cdac.py`) and the comparator (`layout/comparator.py`) are drawn, and every testbench that contains them simulates their extracted netlists (capacitance only). The samplers, the drivers and the VCM source are schematics with junction areas and estimated wire loads. DNL and SNDR come from the real-number model, whose parameters are simulated on transistors at the same corner. The worst corner is named where a row runs at all three corners (tt 1.2 V 27 °C, ss_cold 1.08 V −40 °C, ff_hot 1.32 V 125 °C). The datasheet (`doc/datasheet.md`) has every row of the run, made by `make datasheet` from its build folder.
 
 | row | limit | result | worst at | source | status |
 |---|---|---|---|---|---|
-| eight DC conversions at tt, error after endpoint fit | ±2 LSB | 0.513 LSB | tt | extracted array | met |
-| the same at every corner | ±2 LSB | 0.579 LSB | ss_cold | extracted array | met |
-| the same over five mismatch draws at tt | ±2 LSB | 0.546 LSB | draw 5 | extracted array | met |
-| draws of 100 with \|DNL\| under 0.8 LSB after correction | at least 99 | 100 (worst DNL 0.494 LSB, INL 0.586 LSB) | all three | model | met |
-| SNDR, −0.5 dBFS tones near fs/10 and fs/2 | 57 dB | 59.48 dB (SFDR 81.5 dB, ENOB 9.59) | ff_hot | model | met |
-| SNDR (stretch) | 58 dB | 59.48 dB | ff_hot | model | met |
-| model against transistors on the eight points, mean absolute | 0.5 LSB | 0.125 LSB (one code of eight 1 LSB apart) | ss_cold | model and extracted array | met |
-| model's K against K measured on the core, tt | 0.002 | 0.000007 | tt | model | met |
-| conversion started 1 µs after enable, against a settled one | 1 LSB | 0.006 LSB | ss_cold | extracted array | met |
-| conversion started 300 ns after enable (stretch) | 1 LSB | 0.006 LSB | ss_cold | extracted array | met |
-| first conversion of a burst on a −0.5 dBFS tone at fs/2, from enable and after idle | 1 LSB | 0.013 LSB | ss_cold | extracted array | met |
-| power-down current, VDDA plus VREF | 2 µA | 1.102 µA | ff_hot | extracted array | met |
-| power at 1 MS/s, VDDA plus VREF, tt | 80 µW | 46.3 µW (VDDA 6.9, VREF 39.4) | tt | extracted array | met |
-| VCM error at the first sampling instant after enable | 10 mV | 7.72 mV | ss_cold | extracted array | met |
-| gate-to-channel voltage of the sampling and reset switches, over VDDA, converting | 1 | 0.986 | ff_hot | extracted array | met |
-| the same across power-down edges | 1 | 0.986 | ff_hot | extracted array | met |
-| any terminal pair of the sampler's devices, over VDDA | 1 | 1.063 | ss_cold | schematic | unmet, out of reach after three attempts |
-| logic's K against K measured on the core | 0.002 | 0.00126 | ss_cold | extracted array | met |
-| comparator noise, an estimate from .noise | 0.5 mV | 0.335 mV | ff_hot | schematic | met |
-| comparator decision time, 0.5 mV at VCM − 10 mV | 10 ns | 2.58 ns | ss_cold | schematic | met |
-| comparator wrong decisions, 0.5 mV to 300 mV | 0 | 0 | all | schematic | met |
+| eight DC conversions at tt, error after endpoint fit | ±2 LSB | 0.546 LSB | tt | extracted cdac and comparator | met |
+| the same at every corner | ±2 LSB | 0.546 LSB | all three | extracted cdac and comparator | met |
+| the same over five mismatch draws at tt | ±2 LSB | 0.579 LSB | draw 3 | extracted cdac and comparator | met |
+| draws of 100 with \|DNL\| under 0.8 LSB after correction | at least 99 | 100 (worst DNL 0.513 LSB, INL 0.370 LSB) | ff_hot | model | met |
+| SNDR, −0.5 dBFS tones near fs/10 and fs/2 | 57 dB | 59.45 dB (SFDR 76.3 dB, ENOB 9.58) | ff_hot | model | met |
+| SNDR (stretch) | 58 dB | 59.45 dB | ff_hot | model | met |
+| model against transistors on the eight points, mean absolute | 0.5 LSB | 0 LSB | all three | model and extracted blocks | met |
+| model's K against K measured on the core, tt | 0.002 | 0.000001 | tt | model | met |
+| conversion started 1 µs after enable, against a settled one | 1 LSB | 0.008 LSB | ss_cold | extracted cdac and comparator | met |
+| conversion started 300 ns after enable (stretch) | 1 LSB | 0.011 LSB | ss_cold | extracted cdac and comparator | met |
+| conversion from an enabled idle 312.5 ns after a run | 1 LSB | 0.003 LSB | ss_cold | extracted cdac and comparator | met |
+| first conversion of a burst on a −0.5 dBFS tone at fs/2, from enable and after idle | 1 LSB | 0.039 LSB | ss_cold | extracted cdac and comparator | met |
+| power-down current, VDDA plus VREF | 2 µA | 1.116 µA | ff_hot | extracted cdac and comparator | met |
+| the same at 1.08 V and 1.32 V at every corner | 2 µA | 1.479 µA | ff_hot, 1.08 V | extracted cdac and comparator | met |
+| power at 1 MS/s, VDDA plus VREF, eight conversions of which the first starts from idle, tt | 80 µW | 46.0 µW (VDDA 7.7, VREF 38.3) | tt | extracted cdac and comparator | met |
+| VCM error at the first sampling instant after enable | 10 mV | 6.46 mV | ss_cold | extracted cdac and comparator | met |
+| gate-to-channel voltage of every plate's sampling switch and the reset switches, over VDDA, converting | 1 | 0.935 | ff_hot | extracted cdac and comparator | met |
+| the same across power-down edges | 1 | 0.936 | ff_hot | extracted cdac and comparator | met |
+| gate against drain and gate against source of every transistor of both samplers, over VDDA | 1 | 1.043 | ff_hot | schematic | unmet after four attempts, pending |
+| drain to source of every transistor of both samplers, over VDDA (stretch, reported) | 1 | 1.581 | ss_cold | schematic | unmet (stretch) |
+| logic's K against K measured on the core | 0.002 | 0.00097 | ff_hot | extracted cdac | met |
+| comparator noise, white part and the drains' reset kT/C, an estimate from .noise | 0.5 mV | 0.330 mV (0.294 and 0.151) | ff_hot | extracted comparator | met |
+| comparator decision time, 0.5 mV at VCM − 10 mV | 10 ns | 3.81 ns | ss_cold | extracted comparator | met |
+| comparator wrong decisions, 0.5 mV to 300 mV | 0 | 0 | all | extracted comparator | met |
+| comparator offset over ten mismatch draws at tt (stretch, reported) | 10 mV | 16.6 mV (mean plus 3σ, σ 4.9 mV) | tt | extracted comparator | unmet (stretch) |
 | 16-unit plate settling time constant | 3.4 ns | 2.27 ns | ss_cold | schematic | met |
 | plate levels in every driver state | 0 errors | 0 | all | schematic | met |
 | VCM divider current, fast leg off | 3 µA | 2.80 µA | ff_hot | schematic | met |
-| VCM level at both supply ends | 10 mV | 4.90 mV | ff_hot, 1.08 V | schematic | met |
+| VCM level at both supply ends | 10 mV | 5.00 mV | ff_hot, 1.08 V | schematic | met |
+| LSB nodes' reset level (half of VREF) at both supply ends | 10 mV | 7.97 mV | ff_hot, 1.08 V | schematic | met |
 | failed checks of the logic's self-checking testbench | 0 | 0 | | RTL with the model | met |
 | outputs unknown after reset | 0 | 0 | | RTL | met |
 | route violations of the logic, stock OpenROAD flow at 16 MHz | 0 | 0 | | routed logic | met |
-| setup and hold slack, slow and fast corners, 5% derate | 0 ns | 17.15 ns and 0.13 ns | | routed logic | met |
+| setup and hold slack, slow and fast corners, 5% derate | 0 ns | 17.06 ns and 0.13 ns | | routed logic | met |
 | LU.b and wide-metal spacing on the logic's GDS, the project's own script | 0 | 0 | | routed logic | met |
-| LSB-node parasitic p of the drawn cdac | 0.5 unit | 0.166 unit | ff_hot | extracted array | met (project row; the locked row is open, see below) |
-| LSB node to top node beyond the bridge, c | ±0.01 unit | 0.0006 unit | ff_hot | extracted array | met |
+| LSB-node parasitic p of the drawn cdac | 0.5 unit | 0.324 unit | ff_hot | extracted array | met |
+| LSB node to top node beyond the bridge, c | ±0.01 unit | −0.0004 unit | ff_hot | extracted array | met |
+| LSB unit and bridge against the MSB unit, \|ratio − 1\| | 0.001 | 0.00039 | ff_hot | extracted array | met |
+| comparator decision time on the comparator's own configuration | 10 ns | 3.81 ns | ss_cold | extracted comparator | met |
 
-The drawn cdac passes DRC with no error and LVS (190 devices and 27 ports match), and the project's own LU.b and wide-metal spacing check (`make rules`) finds no violation. signoff does not judge the locked row on p itself, because that row has no written reason for a testbench that does not use the supply, and the array has none. The project row with the same figure and limit stands in, and the locked row is listed in `signoff/pending`. The sampler's all-pairs stress row is unmet after three recorded attempts (`doc/attempts/`), because every static CMOS stage bumps its output beyond a rail when its input moves, and a limit of exactly VDDA over logic nodes leaves no margin. All four planted faults are caught in the CI run: the drivers of the two smallest P-side LSB plates crossed (row driver_levels), the bridge drawn as two units (row k_match), the comparator's integration capacitors left out (row sndr, 56.0 dB at ff_hot) and each decision stored one bit low in the logic (row logic_bench, 58 failed checks).
+Both drawn blocks pass DRC with no error and LVS, and the project's own LU.b and wide-metal spacing check (`make rules`) finds no violation on either. Every unit of the cdac (MSB, LSB, bridge and dummy) is drawn as one cell, so the LSB unit and the bridge now match the MSB unit within 0.04%, where they were 1.3% larger before. With equal units K is 0.9947 at tt (K_FIXED = 1019 of 1024), below 1, so the correction rounds down at every odd L of the LSB array and the last code below each MSB boundary is wider by the shortfall 32·p/(64 + p), about 0.15 LSB. The worst |DNL| of the 100 draws went from 0.494 LSB (the CI run of commit 5ef2a62) to 0.513 LSB, because p rose from 0.15 to 0.29 unit with the LSB node on TopMetal2 lines, and the boundary step now adds to the worst draw's largest random step instead of cancelling it. The worst INL fell from 0.586 to 0.370 LSB.
 
-At the measured K (1.0105 at tt) the correction moves no code: round(32·M + K·L/2) equals the code for K = 1 for every L, so the uncorrected DNL printed beside the corrected one is the same 0.494 LSB. The code at each MSB boundary is about 0.67 LSB wide, because the 11 raw decisions step in 0.505 LSB and the LSB array falls 0.17 LSB short of an MSB step.
+The sampler's stress row is unmet after four recorded attempts (`doc/attempts/`). The fourth reset the LSB nodes to a level of their own at half of VREF, so that they stay within −0.10 V and 1.02 V in the convert testbench instead of reaching 1.1 V against an off reset gate, and damped the boost nodes. The testbench judges gate against drain and gate against source of every transistor of both samplers, off devices included. What is left are dips of 40 to 60 mV below VSS on gate nodes held at VSS that face VDDA. The largest drain-to-source voltage, printed beside the row, is the sampling gate discharge's cascode as it turns on (1.58 VDDA at ss_cold).
 
-Testbench times in the CI run, each on one core with the others beside it: agree 9.4 to 11.6 minutes, convert 9.7 to 10.4, wake_tone 7.9 to 9.1, wakeup 7.5 to 8.4, sampler 4.4 to 4.7, stress_modes 4.5 to 4.6, model 3.1 to 4.1, flow 2.6, dac_driver 1.2 to 1.3, every other testbench under a minute. The four faults took 7.2 minutes after the rows. Alone on an otherwise idle machine, convert took 7.6 minutes at tt (`signoff sim`), and agree, which runs the same transient after about a minute of parameter decks, should take about 8.5 (estimated, not timed alone). The longest runs therefore pass 10 minutes only under the load of the whole run, and the whole run is over the 30-minute aim.
+All five planted faults are caught in the CI run: the drivers of the two smallest P-side LSB plates crossed (row driver_levels, 10 errors), the bridge drawn as two units (row k_match, 0.997), the comparator's integration capacitors left out of its layout (row comparator_noise, 0.86 mV at ff_hot), each decision stored one bit low in the logic (row logic_bench, 58 failed checks) and the first conversion after enable storing the LSB array's first decision inverted (row wakeup, 12.5 LSB). A wake-up conversion is judged by its code whenever it has not converged or its code lies more than 1 from the settled one, because the fine code from the residue cancels a wrong decision.
 
-The gain error is −3.04% against a full scale of ±VREF at all three corners, as designed, and the offset is within 0.5 LSB. The comparator's offset over ten mismatch draws at tt is reported and not bound: 16.5 mV (3σ), above the project's own 10 mV stretch target. The crossings of the specification's ranges were run outside CI (`make crossings`) and are recorded in `doc/crossings.md`. Everything still open is listed in `signoff/pending`.
+Testbench times in the CI run, each on one core with the others beside it: agree 4.8 to 5.8 minutes, convert 4.4 to 4.9, wakeup 4.4 to 4.7, wake_tone 3.9 to 4.1, sampler 3.7 to 4.0, model 2.6 to 3.2, stress_modes 2.2 to 2.3, flow 2.1, dac_driver 1.0 to 1.2, comparator about 1.0, every other testbench under a minute. The five faults took 14.4 minutes after the rows, most of it the wakeup testbench rerun at each corner for the logic fault. The converter testbenches set a charge tolerance of 0.1 fC (10 aC by default), which held the time step down on the extracted blocks' femtofarad nodes. It left every code of the convert testbench unchanged at the three corners, and took its run at tt from 577 s to 365 s (each with two to six other runs beside it on the machine).
+
+The gain error is −3.1% against a full scale of ±VREF at all three corners, as designed. Offset is given from the mismatch draws at tt: the convert draws' endpoint offset has σ = 2.6 LSB, and the comparator alone σ = 4.9 mV (2.5 LSB at the output). A conversion in a run draws 33.4 pJ at tt (VDDA 7.6, VREF 25.8), so the Walden figure of merit with the model's 60.3 dB at tt is 39 fJ per conversion step. The crossings of the specification's ranges were run outside CI (`make crossings`) and are recorded in `doc/crossings.md`. Everything still open is listed in `signoff/pending`.
 
 ## Timing
 
