@@ -28,6 +28,8 @@ Each entry gives the symptom, its cause and the fix. Block figures come from the
 
 **Small systematic offset in the drawn comparator.** The extracted comparator decides as if it had 0.11 mV of offset at tt (0.075 at ss_cold, 0.15 at ff_hot), printed as `systematic_offset_mv` by the noise testbench. Magic gives drain_p 0.10 fF more to the substrate than drain_n (4.646 against 4.545 fF), and the extra follows whichever drain owns the outer fingers of the pair. Mirroring the layout, reordering tracks, more dummies and a two-row pair did not remove it. It is well under the 0.5 mV of the decision testbench and common to every code.
 
+**Comparator testbenches stopped at a crossing.** With the drawn comparator, both comparator testbenches stopped on "timestep too small" at the second clock edge at ss with bcs passives (`make crossings`, ss_passives_bcs), where the schematic had passed. A 10 ps step limit instead of 20 ps lets them finish (3.51 ns decision, no wrong decision there), and the clock now comes through 50 Ω.
+
 ## Sampler
 
 **Top node pulled far below VCM when tracking starts.** In benches/sampler.sp, with fast plate switches, the plates parked at VREF pulled the top node about 0.8 V below VCM through the array before the small top reset switch could hold it, which put about 2 V across that switch's gate. A 3.3 kΩ rppd in series with the sampler input sets the tracking time constant near 15 ns, and the dip is now about 30 mV.
@@ -107,6 +109,8 @@ Each entry gives the symptom, its cause and the fix. Block figures come from the
 **First conversion began on a clock edge.** The convert testbench raised start at the same instant as a clock edge, so whether the first conversion began at 1000 ns or 1062.5 ns depended on the bridge's threshold. It began at 1000 ns, 62.5 ns before the time its comments and measure windows assumed. Start now rises in the middle of a cycle.
 
 **No faster convert run found.** Under the load of a whole CI run the convert and agree runs took up to 10.4 and 11.6 minutes. The convert deck of that run was run again by hand at tt: with KLU it took 574 s alone against 456 s with the default solver, and with reltol 1e-3 it took 338 s (three runs side by side) but five of the eight codes moved by 1 or 2. Neither was kept. ngspice lowers trtol to 1 whenever XSPICE devices are present, and an explicit trtol=7 does not stop it.
+
+**Convert and agree over 10 minutes with the extracted comparator.** With the comparator extracted and the damped sampler, the convert testbench took 603 s at tt and agree 638 s, each with four other runs on the machine (`signoff sim signoff/adc.toml convert --corner tt`). A larger step limit (5 or 10 ns) saved only 2 to 4%. The default charge tolerance of 10 aC was what held the step down on the extracted femtofarad nodes. At 0.1 fC (`.option chgtol=1e-13` in benches/harness.spice) the run took 365 s against 577 s for the same deck beside it, with 21,500 accepted time points instead of 37,000, and every code equal at tt, ss_cold and ff_hot. The wakeup and wake_tone codes did not move either, and their fine codes moved by 0.01 LSB.
 
 ## Real-number model
 
