@@ -112,7 +112,7 @@ echo "energy_in_run_reference_pj = $&energy_run_reference"
 echo "energy_idle_extra_pj = $&energy_extra"
 
 * One conversion every microsecond, so the energy of one in a run in pJ is the
-* power of continuous conversion in uW.
+* power of continuous conversion of this one DC input (vd) in uW.
 echo "power_in_run_uw = $&energy_run"
 .endc
 

@@ -33,6 +33,11 @@ UNITS = {"uA": "µA", "uW": "µW", "ns": "ns", "mV": "mV", "LSB": "LSB", "dB": "
 # Source of a figure: model and agree are the model, logic and reset the RTL, flow the routed netlist, any other bench what its run's cells.spice holds.
 BY_BENCH = {"model": "model", "agree": "model", "logic": "RTL", "reset": "RTL", "flow": "routed netlist"}
 
+# The wakeup testbench converts one DC input (.param vd in benches/wakeup.sp), so its figures of
+# conversions in a run hold at that input only.
+IN_RUN_VD = "0.31"
+IN_RUN_INPUT = f"vd = {IN_RUN_VD} V"
+
 
 class DatasheetError(Exception):
     pass
@@ -343,9 +348,9 @@ def load_and_power(build, corners):
     load = table([
         ("input current per volt of VREF − VIN, each pin (µA/V)", "input_ua_per_v", "convert"),
         ("input current at VIN = VREF, each pin (µA)", "input_offset_ua", "convert"),
-        ("energy of a conversion started from an enabled idle (pJ)", "energy_from_idle_pj", "wakeup"),
-        ("energy of the next conversion in the run (pJ)", "energy_in_run_pj", "wakeup"),
-        ("extra energy of the start from idle (pJ)", "energy_idle_extra_pj", "wakeup"),
+        (f"energy of a conversion started from an enabled idle, at {IN_RUN_INPUT} (pJ)", "energy_from_idle_pj", "wakeup"),
+        (f"energy of the next conversion in the run, at {IN_RUN_INPUT} (pJ)", "energy_in_run_pj", "wakeup"),
+        (f"extra energy of the start from idle, at {IN_RUN_INPUT} (pJ)", "energy_idle_extra_pj", "wakeup"),
         ("VINP leakage in power-down (nA)", "input_leak_p_na", "powerdown"),
         ("VINN leakage in power-down (nA)", "input_leak_n_na", "powerdown"),
     ])
@@ -355,9 +360,9 @@ def load_and_power(build, corners):
                 "| gain error against ±VREF (%) | "
                 + " | ".join(f"{figures[corner]['gain_error_pct']:.1f}" for corner in corners) + " | convert |"]
     power = table([
-        ("VDDA power of conversions in a run (µW)", "energy_in_run_supply_pj", "wakeup"),
-        ("VREF power of conversions in a run (µW)", "energy_in_run_reference_pj", "wakeup"),
-        ("total in a run (µW)", "energy_in_run_pj", "wakeup"),
+        (f"VDDA power of conversions in a run at {IN_RUN_INPUT} (µW)", "energy_in_run_supply_pj", "wakeup"),
+        (f"VREF power of conversions in a run at {IN_RUN_INPUT} (µW)", "energy_in_run_reference_pj", "wakeup"),
+        (f"total in a run at {IN_RUN_INPUT} (µW)", "energy_in_run_pj", "wakeup"),
         ("VDDA power of eight conversions, the first from idle (µW)", "supply_uw", "convert"),
         ("VREF power of eight conversions, the first from idle (µW)", "reference_uw", "convert"),
         ("total of eight, the power row's figure (µW)", "power_uw", "convert"),
@@ -392,7 +397,8 @@ def offset_from_draws(build):
 
 
 def figure_of_merit(build):
-    """Walden figure of merit at tt from the power of conversions in a run and the model's SNDR."""
+    """Walden figure of merit at tt from the power of conversions in a run at the wakeup testbench's
+    one DC input and the model's SNDR."""
     energy = bench_figures(build, "adc", "wakeup", "tt", ["energy_in_run_pj"])["energy_in_run_pj"]
     values = read_values(Path(build) / "signoff" / "adc" / "spec" / "values.csv").get("sndr", [])
     at_tt = [value for where, value, _ in values if where == "tt"]
@@ -400,9 +406,9 @@ def figure_of_merit(build):
         raise DatasheetError("no model SNDR at tt in this run")
     enob = (at_tt[0] - 1.76) / 6.02
     walden_fj = energy * 1e3 / 2**enob
-    return [f"Conversions in a run draw {energy:.1f} pJ each at tt (wakeup testbench), and the model gives "
-            f"{at_tt[0]:.2f} dB of SNDR at tt, an ENOB of {enob:.2f}. The Walden figure of merit, "
-            f"P / (2^ENOB · fs), is then {walden_fj:.0f} fJ per conversion step."]
+    return [f"Conversions in a run at {IN_RUN_INPUT} draw {energy:.1f} pJ each at tt (wakeup testbench), and "
+            f"the model gives {at_tt[0]:.2f} dB of SNDR at tt, an ENOB of {enob:.2f}. The Walden figure of "
+            f"merit, P / (2^ENOB · fs), is then {walden_fj:.0f} fJ per conversion step at {IN_RUN_INPUT}."]
 
 
 # plots
@@ -628,9 +634,12 @@ def generated_block(run, rows, pending, tables, offset, merit):
     lines += offset + [""]
 
     lines += ["## Power", "",
-              "A conversion in a run draws less than the power row's eight conversions suggest, because the "
-              "first of those starts from an enabled idle with the fast VCM leg on. The power of continuous "
-              "conversion is the energy of a conversion in a run at 1 MS/s, from the wakeup testbench.", "",
+              f"A conversion in a run at {IN_RUN_INPUT} draws less than the power row's eight conversions "
+              "suggest, in part because the first of those starts from an enabled idle with the fast VCM leg "
+              "on. The wakeup testbench "
+              f"converts one DC input ({IN_RUN_VD} V differential), so its figures for conversions in a run hold at "
+              "that input only. A conversion in a run draws more at most other inputs, most toward negative "
+              "full scale, because the parked MSB plates discharge into the input.", "",
               "![Power at each corner](power.png)", ""] + power + [""] + merit + [""]
     standby = [row for row in rows if row["name"] == "powerdown_supply_ends" and row["value"] is not None]
     if standby:

@@ -234,8 +234,13 @@ Figures for R22 to R32 come from the CI run named in the README, whose converter
    * - R32
      - The power row includes a conversion from idle with the fast VCM leg on, so it is not the power of continuous conversion.
      - minor
-     - The row stays. The wakeup testbench prints the supply and reference energy of a conversion in a run, and the datasheet gives that as the power of continuous conversion with the Walden figure of merit from the model's SNDR.
-     - The datasheet's power table: 33.4 pJ a conversion in a run at tt, 39 fJ per conversion step.
+     - The row stays. The wakeup testbench prints the supply and reference energy of a conversion in a run, and the datasheet gives that at the testbench's one DC input with the Walden figure of merit from the model's SNDR (R33).
+     - The datasheet's power table: 33.4 pJ a conversion in a run at tt and vd = 0.31 V, 39 fJ per conversion step.
+   * - R33
+     - Energy of a conversion in a run, from one DC input, was quoted for any signal.
+     - minor
+     - The documents quote it at vd = 0.31 V, larger at most other inputs.
+     - The datasheet's power and input load tables.
 
 Changes to the plan
 -------------------

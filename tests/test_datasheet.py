@@ -1,5 +1,6 @@
 import importlib.util
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -433,6 +434,15 @@ def test_figure_of_merit_from_power_in_a_run_and_the_model(tmp_path):
     text = datasheet.figure_of_merit(build)[0]
     # ENOB 9.64, 30 pJ / 2^9.64 = 37.6 fJ
     assert "ENOB of 9.64" in text and "38 fJ" in text
+    assert text.count(f"at {datasheet.IN_RUN_INPUT}") == 2
+
+
+def test_in_run_label_is_the_wakeup_testbench_input():
+    """The label of the figures of conversions in a run names the wakeup testbench's own DC input."""
+    deck = (ROOT / "benches" / "wakeup.sp").read_text()
+    match = re.search(r"^\.param\s+vd=(\S+)", deck, re.MULTILINE)
+    assert match, "benches/wakeup.sp has no .param vd="
+    assert f"{float(match.group(1)):.2f}" == datasheet.IN_RUN_VD
 
 
 def test_figure_of_merit_without_a_model_run_fails(tmp_path):

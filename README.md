@@ -64,7 +64,7 @@ All five planted faults are caught in the CI run: the drivers of the two smalles
 
 Testbench times in the CI run, each on one core with the others beside it: agree 4.8 to 5.8 minutes, convert 4.4 to 4.9, wakeup 4.4 to 4.7, wake_tone 3.9 to 4.1, sampler 3.7 to 4.0, model 2.6 to 3.2, stress_modes 2.2 to 2.3, flow 2.1, dac_driver 1.0 to 1.2, comparator about 1.0, every other testbench under a minute. The five faults took 14.4 minutes after the rows, most of it the wakeup testbench rerun at each corner for the logic fault. The converter testbenches set a charge tolerance of 0.1 fC (10 aC by default), which held the time step down on the extracted blocks' femtofarad nodes. It left every code of the convert testbench unchanged at the three corners, and took its run at tt from 577 s to 365 s (each with two to six other runs beside it on the machine).
 
-The gain error is −3.1% against a full scale of ±VREF at all three corners, as designed. Offset is given from the mismatch draws at tt: the convert draws' endpoint offset has σ = 2.6 LSB, and the comparator alone σ = 4.9 mV (2.5 LSB at the output). A conversion in a run draws 33.4 pJ at tt (VDDA 7.6, VREF 25.8), so the Walden figure of merit with the model's 60.3 dB at tt is 39 fJ per conversion step. The crossings of the specification's ranges were run outside CI (`make crossings`) and are recorded in `doc/crossings.md`. Everything still open is listed in `signoff/pending`.
+The gain error is −3.1% against a full scale of ±VREF at all three corners, as designed. Offset is given from the mismatch draws at tt: the convert draws' endpoint offset has σ = 2.6 LSB, and the comparator alone σ = 4.9 mV (2.5 LSB at the output). A conversion in a run at a DC input of 0.31 V differential draws 33.4 pJ at tt (VDDA 7.6, VREF 25.8). The energy depends on the input, because the parked MSB plates discharge into it, and is larger at most other inputs, most toward negative full scale, so this figure and the figure of merit of 39 fJ per conversion step taken from it hold at that input only. The crossings of the specification's ranges were run outside CI (`make crossings`) and are recorded in `doc/crossings.md`. Everything still open is listed in `signoff/pending`.
 
 ## Timing
 

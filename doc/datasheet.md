@@ -187,9 +187,9 @@ Each input pin draws a current that grows with VREF − VIN, because the MSB pla
 |---|---|---|---|---|
 | input current per volt of VREF − VIN, each pin (µA/V) | 5.166 | 5.642 | 4.775 | convert |
 | input current at VIN = VREF, each pin (µA) | -1.441 | -1.482 | -1.46 | convert |
-| energy of a conversion started from an enabled idle (pJ) | 82.39 | 78.57 | 89.76 | wakeup |
-| energy of the next conversion in the run (pJ) | 33.4 | 33.62 | 36.36 | wakeup |
-| extra energy of the start from idle (pJ) | 48.99 | 44.95 | 53.4 | wakeup |
+| energy of a conversion started from an enabled idle, at vd = 0.31 V (pJ) | 82.39 | 78.57 | 89.76 | wakeup |
+| energy of the next conversion in the run, at vd = 0.31 V (pJ) | 33.4 | 33.62 | 36.36 | wakeup |
+| extra energy of the start from idle, at vd = 0.31 V (pJ) | 48.99 | 44.95 | 53.4 | wakeup |
 | VINP leakage in power-down (nA) | 0.5823 | 0.0008707 | 156.5 | powerdown |
 | VINN leakage in power-down (nA) | 0.2948 | 0.0001147 | 85.45 | powerdown |
 
@@ -211,22 +211,22 @@ A converter without mismatch has no offset, so offset is given from the mismatch
 
 ## Power
 
-A conversion in a run draws less than the power row's eight conversions suggest, because the first of those starts from an enabled idle with the fast VCM leg on. The power of continuous conversion is the energy of a conversion in a run at 1 MS/s, from the wakeup testbench.
+A conversion in a run at vd = 0.31 V draws less than the power row's eight conversions suggest, in part because the first of those starts from an enabled idle with the fast VCM leg on. The wakeup testbench converts one DC input (0.31 V differential), so its figures for conversions in a run hold at that input only. A conversion in a run draws more at most other inputs, most toward negative full scale, because the parked MSB plates discharge into the input.
 
 ![Power at each corner](power.png)
 
 | quantity | tt | ss_cold | ff_hot | testbench |
 |---|---|---|---|---|
-| VDDA power of conversions in a run (µW) | 7.566 | 6.147 | 11.93 | wakeup |
-| VREF power of conversions in a run (µW) | 25.83 | 27.47 | 24.43 | wakeup |
-| total in a run (µW) | 33.4 | 33.62 | 36.36 | wakeup |
+| VDDA power of conversions in a run at vd = 0.31 V (µW) | 7.566 | 6.147 | 11.93 | wakeup |
+| VREF power of conversions in a run at vd = 0.31 V (µW) | 25.83 | 27.47 | 24.43 | wakeup |
+| total in a run at vd = 0.31 V (µW) | 33.4 | 33.62 | 36.36 | wakeup |
 | VDDA power of eight conversions, the first from idle (µW) | 7.682 | 6.177 | 12.13 | convert |
 | VREF power of eight conversions, the first from idle (µW) | 38.27 | 39.98 | 36.81 | convert |
 | total of eight, the power row's figure (µW) | 45.96 | 46.16 | 48.93 | convert |
 | VDDA current in power-down (µA) | 0.009918 | 0.0009145 | 1.087 | powerdown |
 | VREF current in power-down (µA) | 6.942e-05 | 2.373e-08 | 0.02979 | powerdown |
 
-Conversions in a run draw 33.4 pJ each at tt (wakeup testbench), and the model gives 60.32 dB of SNDR at tt, an ENOB of 9.73. The Walden figure of merit, P / (2^ENOB · fs), is then 39 fJ per conversion step.
+Conversions in a run at vd = 0.31 V draw 33.4 pJ each at tt (wakeup testbench), and the model gives 60.32 dB of SNDR at tt, an ENOB of 9.73. The Walden figure of merit, P / (2^ENOB · fs), is then 39 fJ per conversion step at vd = 0.31 V.
 
 In power-down the macro draws at most 1.479 µA over the supply range (ff_hot vdd=1.08, row `powerdown_supply_ends`), more than at 1.32 V because the drivers' pull-up gates then sit only 80 mV above VREF.
 
@@ -307,3 +307,4 @@ Rows not met, with their reasons from the pending list:
 - `model_k` compares the model's LSB weight with K from the same kind of AC simulation of the same netlist, so it shows that the model reads its weights consistently, not that the model predicts the transistors. The agreement row's differing codes come from points that lie close to an ideal transition (vd = 0.75 V is code 884.0 exactly), where one code of difference is expected.
 - The sampler's stress row judges gate against drain and gate against source of every transistor of both samplers. The largest drain-to-source voltage is printed beside it (row `sampler_stress_vds`, stretch) and is not bound. It is set by the sampling gate discharge's cascode as it turns on.
 - Input current, conversion energy and power-down input leakage are measured at the three corners only, on the convert, wakeup and powerdown testbenches.
+- The energy of a conversion in a run was measured at one DC input only.
