@@ -33,11 +33,6 @@ UNITS = {"uA": "µA", "uW": "µW", "ns": "ns", "mV": "mV", "LSB": "LSB", "dB": "
 # Source of a figure: model and agree are the model, logic and reset the RTL, flow the routed netlist, any other bench what its run's cells.spice holds.
 BY_BENCH = {"model": "model", "agree": "model", "logic": "RTL", "reset": "RTL", "flow": "routed netlist"}
 
-# The wakeup testbench converts one DC input (.param vd in benches/wakeup.sp), so its figures of
-# conversions in a run hold at that input only.
-IN_RUN_VD = "0.31"
-IN_RUN_INPUT = f"vd = {IN_RUN_VD} V"
-
 
 class DatasheetError(Exception):
     pass
@@ -319,12 +314,25 @@ def figure_table(rows):
 
 # bench figures beside the rows
 
+def wakeup_input(figures, corners):
+    """The one DC input (vd_v) that the wakeup testbench converted, the same at every corner: its
+    figures of conversions in a run hold at that input only."""
+    inputs = {figures[corner]["vd_v"] for corner in corners}
+    if len(inputs) != 1:
+        raise DatasheetError(f"the wakeup testbench's input differs between corners: {sorted(inputs)} V")
+    return inputs.pop()
+
+
+def at_input(vd):
+    return f"vd = {vd:.2f} V"
+
+
 def load_and_power(build, corners):
     """Tables of the input load, the energy from idle and the power split, each corner a column."""
     wanted = [("convert", "post.log", ["input_ua_per_v", "input_offset_ua", "gain_error_pct", "offset_lsb"]),
               ("convert", "run.log", ["supply_uw", "reference_uw", "power_uw"]),
               ("wakeup", "run.log", ["energy_from_idle_pj", "energy_in_run_pj", "energy_idle_extra_pj",
-                                     "energy_in_run_supply_pj", "energy_in_run_reference_pj"]),
+                                     "energy_in_run_supply_pj", "energy_in_run_reference_pj", "vd_v"]),
               ("powerdown", "run.log", ["input_leak_p_na", "input_leak_n_na", "supply_ua", "reference_ua"])]
     figures = {corner: {} for corner in corners}
     problems = []
@@ -336,6 +344,8 @@ def load_and_power(build, corners):
                 problems.append(str(error))
     if problems:
         raise DatasheetError("\n    ".join(problems))
+    vd = wakeup_input(figures, corners)
+    at = at_input(vd)
 
     def table(quantities):
         lines = ["| quantity | " + " | ".join(corners) + " | testbench |",
@@ -348,9 +358,9 @@ def load_and_power(build, corners):
     load = table([
         ("input current per volt of VREF − VIN, each pin (µA/V)", "input_ua_per_v", "convert"),
         ("input current at VIN = VREF, each pin (µA)", "input_offset_ua", "convert"),
-        (f"energy of a conversion started from an enabled idle, at {IN_RUN_INPUT} (pJ)", "energy_from_idle_pj", "wakeup"),
-        (f"energy of the next conversion in the run, at {IN_RUN_INPUT} (pJ)", "energy_in_run_pj", "wakeup"),
-        (f"extra energy of the start from idle, at {IN_RUN_INPUT} (pJ)", "energy_idle_extra_pj", "wakeup"),
+        (f"energy of a conversion started from an enabled idle, at {at} (pJ)", "energy_from_idle_pj", "wakeup"),
+        (f"energy of the next conversion in the run, at {at} (pJ)", "energy_in_run_pj", "wakeup"),
+        (f"extra energy of the start from idle, at {at} (pJ)", "energy_idle_extra_pj", "wakeup"),
         ("VINP leakage in power-down (nA)", "input_leak_p_na", "powerdown"),
         ("VINN leakage in power-down (nA)", "input_leak_n_na", "powerdown"),
     ])
@@ -360,16 +370,16 @@ def load_and_power(build, corners):
                 "| gain error against ±VREF (%) | "
                 + " | ".join(f"{figures[corner]['gain_error_pct']:.1f}" for corner in corners) + " | convert |"]
     power = table([
-        (f"VDDA power of conversions in a run at {IN_RUN_INPUT} (µW)", "energy_in_run_supply_pj", "wakeup"),
-        (f"VREF power of conversions in a run at {IN_RUN_INPUT} (µW)", "energy_in_run_reference_pj", "wakeup"),
-        (f"total in a run at {IN_RUN_INPUT} (µW)", "energy_in_run_pj", "wakeup"),
+        (f"VDDA power of conversions in a run at {at} (µW)", "energy_in_run_supply_pj", "wakeup"),
+        (f"VREF power of conversions in a run at {at} (µW)", "energy_in_run_reference_pj", "wakeup"),
+        (f"total in a run at {at} (µW)", "energy_in_run_pj", "wakeup"),
         ("VDDA power of eight conversions, the first from idle (µW)", "supply_uw", "convert"),
         ("VREF power of eight conversions, the first from idle (µW)", "reference_uw", "convert"),
         ("total of eight, the power row's figure (µW)", "power_uw", "convert"),
         ("VDDA current in power-down (µA)", "supply_ua", "powerdown"),
         ("VREF current in power-down (µA)", "reference_ua", "powerdown"),
     ])
-    return figures, (load, transfer, power)
+    return figures, (load, transfer, power, vd)
 
 
 def offset_from_draws(build):
@@ -399,16 +409,17 @@ def offset_from_draws(build):
 def figure_of_merit(build):
     """Walden figure of merit at tt from the power of conversions in a run at the wakeup testbench's
     one DC input and the model's SNDR."""
-    energy = bench_figures(build, "adc", "wakeup", "tt", ["energy_in_run_pj"])["energy_in_run_pj"]
+    wakeup = bench_figures(build, "adc", "wakeup", "tt", ["energy_in_run_pj", "vd_v"])
+    energy, at = wakeup["energy_in_run_pj"], at_input(wakeup["vd_v"])
     values = read_values(Path(build) / "signoff" / "adc" / "spec" / "values.csv").get("sndr", [])
     at_tt = [value for where, value, _ in values if where == "tt"]
     if len(at_tt) != 1:
         raise DatasheetError("no model SNDR at tt in this run")
     enob = (at_tt[0] - 1.76) / 6.02
     walden_fj = energy * 1e3 / 2**enob
-    return [f"Conversions in a run at {IN_RUN_INPUT} draw {energy:.1f} pJ each at tt (wakeup testbench), and "
+    return [f"Conversions in a run at {at} draw {energy:.1f} pJ each at tt (wakeup testbench), and "
             f"the model gives {at_tt[0]:.2f} dB of SNDR at tt, an ENOB of {enob:.2f}. The Walden figure of "
-            f"merit, P / (2^ENOB · fs), is then {walden_fj:.0f} fJ per conversion step at {IN_RUN_INPUT}."]
+            f"merit, P / (2^ENOB · fs), is then {walden_fj:.0f} fJ per conversion step at {at}."]
 
 
 # plots
@@ -602,7 +613,7 @@ def plot_block_diagram(path):
 # datasheet text
 
 def generated_block(run, rows, pending, tables, offset, merit):
-    load, transfer, power = tables
+    load, transfer, power, vd = tables
     lines = [BEGIN.format(run=run), "",
              f"Every figure and plot from here to the end of this part comes from {run}. "
              "doc/datasheet.py read them from the run's build folder.", ""]
@@ -634,12 +645,11 @@ def generated_block(run, rows, pending, tables, offset, merit):
     lines += offset + [""]
 
     lines += ["## Power", "",
-              f"A conversion in a run at {IN_RUN_INPUT} draws less than the power row's eight conversions "
+              f"A conversion in a run at {at_input(vd)} draws less than the power row's eight conversions "
               "suggest, in part because the first of those starts from an enabled idle with the fast VCM leg "
-              "on. The wakeup testbench "
-              f"converts one DC input ({IN_RUN_VD} V differential), so its figures for conversions in a run hold at "
-              "that input only. A conversion in a run draws more at most other inputs, most toward negative "
-              "full scale, because the parked MSB plates discharge into the input.", "",
+              f"on. The wakeup testbench converts one DC input ({vd:.2f} V differential), so its figures for "
+              "conversions in a run hold at that input only. A conversion in a run draws more at most other "
+              "inputs, most toward negative full scale, because the parked MSB plates discharge into the input.", "",
               "![Power at each corner](power.png)", ""] + power + [""] + merit + [""]
     standby = [row for row in rows if row["name"] == "powerdown_supply_ends" and row["value"] is not None]
     if standby:

@@ -1,6 +1,5 @@
 import importlib.util
 import json
-import re
 from pathlib import Path
 
 import pytest
@@ -404,7 +403,7 @@ def add_draws(build, convert_offsets, comparator_offsets, step_mv=1.95):
         (folder / "run.log").write_text(f"offset_mv = {offset}\n")
     (spec / "wakeup" / "tt").mkdir(parents=True, exist_ok=True)
     (spec / "wakeup" / "tt" / "post.log").write_text(f"step_1us_settled_mv = {step_mv}\n")
-    (spec / "wakeup" / "tt" / "run.log").write_text("energy_in_run_pj = 30.0\n")
+    (spec / "wakeup" / "tt" / "run.log").write_text("energy_in_run_pj = 30.0\nvd_v = 0.3137\n")
 
 
 def test_offset_comes_from_the_draws(tmp_path):
@@ -434,15 +433,23 @@ def test_figure_of_merit_from_power_in_a_run_and_the_model(tmp_path):
     text = datasheet.figure_of_merit(build)[0]
     # ENOB 9.64, 30 pJ / 2^9.64 = 37.6 fJ
     assert "ENOB of 9.64" in text and "38 fJ" in text
-    assert text.count(f"at {datasheet.IN_RUN_INPUT}") == 2
+    # the wakeup testbench's own input, as its run printed it
+    assert text.count("at vd = 0.31 V") == 2
 
 
-def test_in_run_label_is_the_wakeup_testbench_input():
-    """The label of the figures of conversions in a run names the wakeup testbench's own DC input."""
-    deck = (ROOT / "benches" / "wakeup.sp").read_text()
-    match = re.search(r"^\.param\s+vd=(\S+)", deck, re.MULTILINE)
-    assert match, "benches/wakeup.sp has no .param vd="
-    assert f"{float(match.group(1)):.2f}" == datasheet.IN_RUN_VD
+def test_figure_of_merit_without_the_wakeup_input_fails(tmp_path):
+    project, build = make_run(tmp_path)
+    add_draws(build, [0.0, 1.0], [1.0, 2.0])
+    (build / "signoff" / "adc" / "spec" / "wakeup" / "tt" / "run.log").write_text("energy_in_run_pj = 30.0\n")
+    with pytest.raises(DatasheetError, match="vd_v"):
+        datasheet.figure_of_merit(build)
+
+
+def test_wakeup_input_differing_between_corners_fails():
+    figures = {"tt": {"vd_v": 0.3137}, "ss_cold": {"vd_v": 0.3137}, "ff_hot": {"vd_v": -0.5}}
+    assert datasheet.wakeup_input(figures, ["tt", "ss_cold"]) == 0.3137
+    with pytest.raises(DatasheetError, match="differs"):
+        datasheet.wakeup_input(figures, ["tt", "ss_cold", "ff_hot"])
 
 
 def test_figure_of_merit_without_a_model_run_fails(tmp_path):
