@@ -66,6 +66,8 @@ Each entry gives the symptom, its cause and the fix. Block figures come from the
 
 **Wider sampling discharge.** At 6 µm the dip from an input step halved, but the kick from son_b as tracking starts doubled (1.045 at ss_cold). Back to 3 µm.
 
+**Sampler testbench out of time on a slower machine.** In the CI run on a fresh clone of commit 8ad56e1, the sampler testbench had not finished after its 10 minutes at any corner, so sampler_stress and sampler_stress_vds gave no value. Alone on one core (`signoff sim signoff/adc.toml sampler --corner tt --samples 0`) it also stopped at 10 minutes. The deck had not changed since the CI run of commit ea46a92, where it took 3.7 to 4.0 minutes. Every testbench took 2.3 to 2.8 times as long in the later run, and the whole run 363 CPU-minutes against 152, with the same decks. The testbench runs 10.8 µs with a 1 ns step limit and the default charge tolerance, which the converter testbenches raised to 0.1 fC. Not fixed yet: its run time has not been brought down, and the row stays in the pending list.
+
 ## DAC driver and VCM source
 
 **VCM fast-leg ratio moved with the corner.** The switch on-resistance was part of the divider, so the ratio error was several mV at ss_cold in benches/vcm_source.sp. The fast leg is now an exact 80× copy of the weak leg, switches included, so both ratios track.
